@@ -1,0 +1,91 @@
+CRILA function: sensor bench at Rs 15.557 kOhm, code 7, woken by the sequencer
+* ---------------------------------------------------------------------------
+* function.sp   Whole macro on the sensor divider at code 7
+* ---------------------------------------------------------------------------
+* The sensor is a 15 mVpp, 1 kHz excitation across 51 kOhm in series with
+* Rs, split evenly between the two sides, and the pins take the voltage
+* across Rs through 100 nF. The first segment has the reference in phase and
+* the second in antiphase, each averaged over one whole period.
+
+.param t_wake   = 2u
+.param t_signal = 50u
+.param segment  = 1.25m
+.param period   = 1m
+.param rs       = 15.557k
+.param vpp_exc  = 15m
+.csparam t_signal = {t_signal}
+.csparam segment  = {segment}
+.csparam period   = {period}
+.include benches/macro_pins.sp
+
+* sensor divider
+vexcp excp 0 sin(0 {vpp_exc/4} 1k {t_signal})
+vexcn excn 0 sin(0 {-vpp_exc/4} 1k {t_signal})
+rtopp excp sensp 25.5k
+rtopn excn sensn 25.5k
+rsensor sensp sensn {rs}
+ccplp sensp inp 100n
+ccpln sensn inn 100n
+
+* reference, flipped to antiphase for the second segment
+vsquare square 0 pulse(0 {vdd} {t_signal} 20n 20n {period/2 - 20n} {period})
+vflip   flip   0 pulse(0 {vdd} {t_signal + segment} 20n 20n {segment} {4*segment})
+vbench  vbench 0 {vdd}
+xxor square flip 0 0 vbench vbench ref_raw sky130_fd_sc_hd__xor2_1
+xbuf ref_raw 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2
+
+* window marks
+* The edges of this source put time points exactly on the window edges, so
+* each average spans exactly one whole period.
+vmark mark 0 pulse(0 1 {t_signal + 0.2*period} 1n 1n {period - 1n} {segment})
+rmark mark 0 1k
+
+* code 7
+vcode code 0 {vdd}
+rbit0 code gain0 10k
+rbit1 code gain1 10k
+rbit2 code gain2 10k
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(inp) v(inn) v(ready) v(pd) v(vdda)
+tran 1u 2.55m 0 5u
+let out_diff = v(outp) - v(outn)
+let pin_diff = v(inp) - v(inn)
+
+* windows must lie inside the run
+let t_end = time[length(time) - 1]
+let start_in = t_signal + 0.2 * period
+let stop_in = start_in + period
+let start_anti = start_in + segment
+let stop_anti = start_anti + period
+if stop_anti > t_end
+  echo "error: measurement window ends after the run"
+  quit 1
+end
+
+let level = v(vdda)[0] / 2
+meas tran pd_fall when v(pd)=$&level fall=1
+meas tran ready_at when v(ready)=$&level rise=1
+meas tran out_in avg out_diff from=$&start_in to=$&stop_in
+meas tran out_anti avg out_diff from=$&start_anti to=$&stop_anti
+meas tran pin_max max pin_diff from=$&start_in to=$&stop_in
+meas tran pin_min min pin_diff from=$&start_in to=$&stop_in
+let pin_peak = (pin_max - pin_min) / 2
+if pin_peak < 0.5m
+  echo "error: no signal at the pins"
+  quit 1
+end
+let demodulated = (out_in - out_anti) / 2
+let measured_gain = demodulated / (2 / pi * pin_peak)
+let error_db = 20 * log10(measured_gain / 87.5)
+let pin_mvpp = 2000 * pin_peak
+let demodulated_mv = 1000 * demodulated
+let ready_us = 1e6 * (ready_at - pd_fall)
+echo "ready_us = $&ready_us"
+echo "pin_mvpp = $&pin_mvpp"
+echo "demodulated_mv = $&demodulated_mv"
+echo "gain = $&measured_gain"
+echo "error_db = $&error_db"
+.endc
+.end
