@@ -36,8 +36,8 @@ xt5 m4 b  vss crila_rf_ten
 .subckt crila_tia_feedback outp outn inp inn vss
 xrfp outn inp vss crila_rf                           $ 50 units, 100 kOhm
 xrfn outp inn vss crila_rf
-xcfp outn inp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4   $ Cf
-xcfn outp inn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4   $ Cf
+xcfp outn inp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ Cf, 2 pF
+xcfn outp inn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ Cf, 2 pF
 .ends crila_tia_feedback
 
 * ---------------------------------------------------------------------------

@@ -21,6 +21,19 @@
 .param digital_current = 1u
 .param ladder_error1   = 0
 .param ladder_error7   = 0
+.param loop_rf         = 1k
+.param loop_rg         = 1k
+.param dm_dc           = 2000
+.param dm_p1           = 1k
+.param dm_p2           = 1meg
+.param dm_step         = 0
+.param cm_dc           = 3000
+.param cm_p1           = 100
+.param cm_p2           = 400k
+.param cm_step         = 0
+.param boost_dc        = 300
+.param boost_p1        = 10k
+.param boost_p2        = 5meg
 
 * ---------------------------------------------------------------------------
 * Lock-in macro
@@ -81,6 +94,93 @@ berror error vss v = v(code) > 6.5 ? ladder_error7 : (v(code) < 1.5 ? ladder_err
 vsense in dump 0
 bmove  dump out i = v(code) / 8 * (1 + v(error)) * i(vsense)
 .ends crila_divider
+
+* ---------------------------------------------------------------------------
+* Loop blocks
+* ---------------------------------------------------------------------------
+* Linear stand-ins for the loops bench. The OTA's differential gain is
+* dm_dc (1 + dm_step n) with poles at dm_p1 and dm_p2, and its common-mode
+* gain cm_dc (1 + cm_step n) with poles at cm_p1 and cm_p2, n being the code
+* on the gain pins, which a loops case declares global. The feedback network
+* is Rf from each output to the opposite input and Rg from each input to
+* ground, so the differential loop gain is dm_dc (1 + dm_step n) Rg / (Rf + Rg).
+* The boost loop of each transconductor half is boost_dc with poles at
+* boost_p1 and boost_p2.
+
+.subckt crila_ota vdda vss inp inn outp outn senp senn vcm ibn_ota bias_en cm_en
+bcode code vss v = (v(gain2, vss) > v(vdda, vss) / 2 ? 4 : 0)
++ + (v(gain1, vss) > v(vdda, vss) / 2 ? 2 : 0) + (v(gain0, vss) > v(vdda, vss) / 2 ? 1 : 0)
+bd0 d0 vss v = dm_dc * (1 + dm_step * v(code)) * v(inp, inn)
+rd1 d0 d1 1k
+cd1 d1 vss {1 / (6.283185307 * dm_p1 * 1k)}
+ed2 d2a vss d1 vss 1
+rd2 d2a d2 1k
+cd2 d2 vss {1 / (6.283185307 * dm_p2 * 1k)}
+bc0 c0 vss v = cm_dc * (1 + cm_step * v(code)) * ((v(senp) + v(senn)) / 2 - v(vcm))
+rc1 c0 c1 1k
+cc1 c1 vss {1 / (6.283185307 * cm_p1 * 1k)}
+ec2 c2a vss c1 vss 1
+rc2 c2a c2 1k
+cc2 c2 vss {1 / (6.283185307 * cm_p2 * 1k)}
+boutp outp vss v = v(vcm) + v(d2) / 2 - v(c2)
+boutn outn vss v = v(vcm) - v(d2) / 2 - v(c2)
+rbias ibn_ota vss 100k
+.ends crila_ota
+
+.subckt crila_tia_feedback outp outn inp inn vss
+rfp outn inp {loop_rf}
+rfn outp inn {loop_rf}
+rgp inp vss {loop_rg}
+rgn inn vss {loop_rg}
+.ends crila_tia_feedback
+
+.subckt crila_mixer vdda vss ref inp_i inn_i outp_i outn_i
+rinp inp_i outp_i 1k
+rinn inn_i outn_i 1k
+rop outp_i vss 1meg
+ron outn_i vss 1meg
+.ends crila_mixer
+
+.subckt crila_bias vdda vss bias_en vcm vcm_in ibn_gm ibn_ota
+bvcm   vcm    vss v = v(vdda, vss) / 2
+bvcmin vcm_in vss v = v(vdda, vss) / 2
+rgm  ibn_gm  vss 100k
+rota ibn_ota vss 100k
+.ends crila_bias
+
+.subckt crila_transconductor vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i
+rinp inp vcm_in 1meg
+rinn inn vcm_in 1meg
+rop outp_i vcm_in 20meg
+ron outn_i vcm_in 20meg
+.ends crila_transconductor
+
+.subckt crila_transconductor_bias vdda vss vbp bias_en vbn en_b vcp
+rbp vbp vss 100k
+rbn vbn vss 100k
+ren en_b vss 100k
+rcp vcp vss 100k
+.ends crila_transconductor_bias
+
+.subckt crila_transconductor_half vdda vss pin vcm_in source drain sense vbp vbn vcp en_b out
+bb0 b0 vss v = -boost_dc * v(sense, vss)
+rb1 b0 b1 1k
+cb1 b1 vss {1 / (6.283185307 * boost_p1 * 1k)}
+eb2 b2a vss b1 vss 1
+rb2 b2a b2 1k
+cb2 b2 vss {1 / (6.283185307 * boost_p2 * 1k)}
+edrain drain vss b2 vss 1
+rsource source vss 1k
+rout out vss 1k
+.ends crila_transconductor_half
+
+.subckt sky130_fd_pr__res_high_po a b body w=1 l=1
+r a b {1000 * l / w}
+.ends sky130_fd_pr__res_high_po
+
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+r d s 100k
+.ends sky130_fd_pr__pfet_01v8
 
 * ---------------------------------------------------------------------------
 * Kit cells used by the benches

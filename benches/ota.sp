@@ -1,0 +1,172 @@
+CRILA OTA: gain, offset, supply, common mode, wake-up and power-down
+* ---------------------------------------------------------------------------
+* ota.sp   Block figures of the TIA's fully differential OTA
+* ---------------------------------------------------------------------------
+* Each copy of the OTA has its own supply, so the figures do not mix.
+* The ladders are stood in by their out-to-dump resistance at codes 1 and 7.
+
+.include blocks/crila_core.sp
+
+* ---------------------------------------------------------------------------
+* Shared references
+* ---------------------------------------------------------------------------
+
+vref_cm  vcm     0 {vdd/2}
+vref_in  vcm_in  0 {vdd/2}
+vhigh    on      0 {vdd}
+vlow     off     0 0
+ven      wake    0 pwl(0 0 1u 0 1.02u {vdd})
+vcmen    release 0 pwl(0 0 7u 0 7.02u {vdd})
+
+* ---------------------------------------------------------------------------
+* Open loop, for gain, unity and offset
+* ---------------------------------------------------------------------------
+
+vsup_open  vdd_open 0 {vdd}
+ibias_open ibn_open 0 5u
+xopen vdd_open 0 inp_open inn_open outp_open outn_open outp_open outn_open
++ vcm ibn_open on on crila_ota
+
+* Differential servo: the inputs follow the filtered differential output,
+* so DC is closed at unity and the AC source sees the open loop.
+efold    fold      0 outn_open outp_open 1
+rslow    fold      fold_lp 1g
+cslow    fold_lp   0 1
+einp     inp_open  sigp fold_lp 0 0.5
+einn     inn_open  sign fold_lp 0 -0.5
+vsigp    sigp      vcm dc 0 ac 0.5
+vsign    sign      vcm dc 0 ac -0.5
+
+* loads: pins and the DC path of Rf plus the ladder
+cpadp_open  outp_open 0 10p
+cpadn_open  outn_open 0 10p
+rfltp_open  outp_open fltp_open 160k
+rfltn_open  outn_open fltn_open 160k
+cfltp_open  fltp_open 0 100n
+cfltn_open  fltn_open 0 100n
+rfbp_open   outp_open vcm_in 148k
+rfbn_open   outn_open vcm_in 148k
+
+* ---------------------------------------------------------------------------
+* TIA woken from power-down, filter at VDD/2
+* ---------------------------------------------------------------------------
+* The bias block sinks nothing until bias_en rises.
+
+vsup_tia   vdd_tia 0 {vdd}
+ibias_tia  ibn_tia 0 pwl(0 0 1u 0 1.02u 5u)
+xtia  vdd_tia 0 inp_tia inn_tia outp_tia outn_tia outp_tia outn_tia
++ vcm ibn_tia wake release crila_ota
+xfb_tia  outp_tia outn_tia inp_tia inn_tia 0 crila_tia_feedback
+xladp_tia inp_tia vcm_in 0 sky130_fd_pr__res_high_po w=0.69 l=103   $ 3R, 48 kOhm
+xladn_tia inn_tia vcm_in 0 sky130_fd_pr__res_high_po w=0.69 l=103
+cpadp_tia  outp_tia 0 10p
+cpadn_tia  outn_tia 0 10p
+rfltp_tia  outp_tia fltp_tia 160k
+rfltn_tia  outn_tia fltn_tia 160k
+cfltp_tia  fltp_tia 0 100n
+cfltn_tia  fltn_tia 0 100n
+
+* ---------------------------------------------------------------------------
+* TIA woken from power-down, filter discharged
+* ---------------------------------------------------------------------------
+* The filter capacitors barely move in 25 us, so they are held at 0 V and
+* each pin sources VDD/2 over 160 kOhm.
+
+vsup_flat  vdd_flat 0 {vdd}
+ibias_flat ibn_flat 0 pwl(0 0 1u 0 1.02u 5u)
+xflat vdd_flat 0 inp_flat inn_flat outp_flat outn_flat outp_flat outn_flat
++ vcm ibn_flat wake release crila_ota
+xfb_flat  outp_flat outn_flat inp_flat inn_flat 0 crila_tia_feedback
+xladp_flat inp_flat vcm_in 0 sky130_fd_pr__res_high_po w=0.69 l=103
+xladn_flat inn_flat vcm_in 0 sky130_fd_pr__res_high_po w=0.69 l=103
+cpadp_flat outp_flat 0 10p
+cpadn_flat outn_flat 0 10p
+rfltp_flat outp_flat 0 160k
+rfltn_flat outn_flat 0 160k
+
+* ---------------------------------------------------------------------------
+* Held in power-down, for leakage
+* ---------------------------------------------------------------------------
+* vcm is left at mid-rail, the worse case for the CMFB pair.
+
+vsup_off   vdd_off 0 {vdd}
+xoff  vdd_off 0 inp_off inn_off outp_off outn_off outp_off outn_off
++ vcm ibn_off off off crila_ota
+xfb_off  outp_off outn_off inp_off inn_off 0 crila_tia_feedback
+xladp_off inp_off vcm_in 0 sky130_fd_pr__res_high_po w=0.69 l=103
+xladn_off inn_off vcm_in 0 sky130_fd_pr__res_high_po w=0.69 l=103
+cpadp_off  outp_off 0 10p
+cpadn_off  outn_off 0 10p
+rfltp_off  outp_off 0 160k
+rfltn_off  outn_off 0 160k
+cw_ibn_off ibn_off  0 30f
+
+.nodeset v(outp_open)={vdd/2} v(outn_open)={vdd/2}
+
+.control
+set num_threads=1
+save v(vcm) v(outp_tia) v(outn_tia) v(outp_flat) v(outn_flat) i(vsup_tia) i(vsup_off)
++ v(inp_open) v(inn_open) v(outp_open) v(outn_open)
+
+* offset, input-referred through the unity servo
+op
+let offset = 1000 * (v(inp_open) - v(inn_open))
+echo "offset_mv = $&offset"
+
+* open-loop gain into the TIA's load
+ac dec 20 10 1g
+let gain = v(outp_open) - v(outn_open)
+let gain_db = db(gain)
+let gain_phase = 180 / pi * cph(gain)
+let dc_gain = gain_db[0]
+echo "dc_gain_db = $&dc_gain"
+let unity = -1
+meas ac unity when gain_db=0 cross=last
+if unity gt 0
+  meas ac unity_phase find gain_phase at=$&unity
+  let unity_mhz = unity / 1e6
+  let margin = 180 + unity_phase
+  echo "unity_mhz = $&unity_mhz"
+  echo "open_loop_margin_deg = $&margin"
+end
+
+* wake-up from power-down, then settled figures
+tran 20n 25u
+let half = v(vcm)
+let cm_tia = (v(outp_tia) + v(outn_tia)) / 2 - half
+let cm_flat = (v(outp_flat) + v(outn_flat)) / 2 - half
+meas tran cm_tia_end avg cm_tia from=20u to=25u
+meas tran cm_flat_end avg cm_flat from=20u to=25u
+meas tran supply avg i(vsup_tia) from=20u to=25u
+meas tran leakage avg i(vsup_off) from=20u to=25u
+let cm_error = 1000 * cm_tia_end
+let cm_error_flat = 1000 * cm_flat_end
+let supply_ua = -1e6 * supply
+let leak_na = -1e9 * leakage
+echo "cm_error_mv = $&cm_error"
+echo "cm_error_discharged_mv = $&cm_error_flat"
+echo "supply_ua = $&supply_ua"
+echo "pd_leak_na = $&leak_na"
+
+* common-mode error held in preset, just before cm_en
+meas tran preset_tia find cm_tia at=6.98u
+meas tran preset_flat find cm_flat at=6.98u
+let preset_tia_mv = 1000 * preset_tia
+let preset_flat_mv = 1000 * preset_flat
+echo "cm_preset_mv = $&preset_tia_mv"
+echo "cm_preset_discharged_mv = $&preset_flat_mv"
+
+* settling after cm_en: last time outside 10 mV, counted from 7 us
+let outside = (abs(cm_tia) gt 0.01 or abs(cm_flat) gt 0.01) and (time gt 7u)
+let settle = 7u
+let k = 0
+while k lt length(time)
+  if outside[k] gt 0
+    let settle = time[k]
+  end
+  let k = k + 1
+end
+let cm_settle_us = (settle - 7u) * 1e6
+echo "cm_settle_us = $&cm_settle_us"
+.endc
+.end
