@@ -6,7 +6,7 @@
 * of one output stage, so each output stage carries about its 30 uA and the
 * outputs stay within a few hundred mV of mid-rail. The CMFB control node
 * vctrl is held at nbias, where the sinks carry their nominal current, the
-* error amplifier idles and its lead capacitor is shorted. Raising cm_en
+* error amplifier idles and its compensation capacitor is shorted. Raising cm_en
 * releases all of them at once.
 
 .subckt crila_ota vdda vss inp inn outp outn senp senn vcm ibn_ota bias_en cm_en
@@ -185,9 +185,9 @@ xmcmm    vctrl dcm   pcm  vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8
 xmcmt    tailcm nbias tailsw vss sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ 1.25 uA
 xmcmen   tailsw cm_en vss    vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ idles the amplifier in preset so the lead network keeps its charge
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ idles the amplifier in preset so the compensation network keeps its charge
 
-* lead network on the control node
+* compensation network on the control node
 * The error amplifier and the Miller capacitors make two integrators in the
 * common-mode loop, so rcm sets the loop gain above the zero. The capacitor
 * returns to a copy of nbias rather than to vss and is shorted in preset, so
@@ -213,7 +213,7 @@ xmpre_n  stagen preset vbn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xmpre_c  vctrl  preset nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ holds the sinks at their nominal bias
 xmpre_cm rcm1   preset vccm  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ keeps the lead capacitor empty
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ keeps the compensation capacitor empty
 
 * ---------------------------------------------------------------------------
 * Output stage

@@ -36,15 +36,18 @@ The table lists the ten findings of the first review.
      - Serious
      - LVT level shifter with its body effect counted, regular-Vt shunt
        device, uncascoded long-channel PMOS source.
-     - transconductor bench prints both headroom margins at every corner;
-       crossing runs outside CI.
+     - transconductor bench prints both headroom margins at every corner,
+       judged by the rows transconductor_headroom_pmos and
+       transconductor_headroom_m1 (at least 50 mV each); least figures
+       214 mV and 102 mV on the schematic.
    * - R2
      - The offset noise gain is 1 + Rf/(3.05 R), not 2, so a small ladder
        unit multiplies the OTA offset past 10 mV at 3 sigma.
      - Serious
      - Ladder unit near 16 kOhm at typical and an OTA offset of at most
        0.8 mV sigma.
-     - offset row (30 samples).
+     - offset row (30 samples at tt); unmet in the first cut (3 sigma
+       bound -17.7 mV) and listed in signoff/pending.
    * - R3
      - An NMOS ladder with gates at a rail has about 0.17 V of overdrive at
        ss and clips one way near 1.4 uA.
@@ -75,7 +78,8 @@ The table lists the ten findings of the first review.
      - Serious
      - No series resistor; the second stage drives the pads inside the loop
        and Rf and the CMFB sense at the pins.
-     - dm_loop and cm_loop rows with 10 pF pads; wakeup start with the filter
+     - dm_loop and cm_loop rows with 10 pF pads, the loops bench probing
+       between the output stage and the pins; wakeup start with the filter
        capacitors discharged.
    * - R7
      - If pd clears only the outputs, a short pd pulse brings ready back

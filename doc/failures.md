@@ -1,0 +1,58 @@
+# Design failures
+
+Each entry is a failure met while designing the first cut: what was seen,
+its cause and the fix. Figures are from schematic runs.
+
+## Transconductor
+
+- **Follower gain short of one with the body at ground.** With the follower
+  M1 and its replicas in the common p-substrate, body effect took the
+  follower's gain well below one and gm fell by several percent at ss.
+  Cause: the source moves with the signal while the body stays at ground.
+  Fix: M1 and its replicas sit in an isolated p-well over deep n-well with
+  the body tied to the source. The deep n-well itself is not modelled
+  (listed in signoff/pending).
+- **Systematic gm error of about 2 %.** The output copy and the DC source
+  did not carry exactly the current of the boosted device, because their
+  drain voltages differ. Fix: the copy is 1.3 % wider and the DC source
+  1.9 % wider; the transconductor bench prints gm error -0.24 to +0.27 %
+  over the corners.
+- **M1 drain moving with the signal.** Channel-length modulation of M1 gave
+  a signal-dependent error. Fix: a cascode on M1 whose gate is driven from
+  the replica.
+- **No headroom for the PMOS mirrors at ss.** Regular-Vt PMOS mirrors left
+  ibn_gm at about 0.75 V at ss, -40 C, 1.62 V, too low for the bias sink.
+  Fix: all PMOS mirrors LVT; the bias block's sink is sized to work there.
+- **Boost loop ringing.** The gm-boost loop had too little phase margin
+  with only the parasitic load. Fix: a 4 pF MIM capacitor at the follower
+  drain; the loops bench prints 85.5 to 92.2 deg.
+
+## Benches and measurements
+
+- **Averages over part of a period.** `meas avg` snaps its window to the
+  next time point, so averages of the chopped output covered a fraction of
+  a period more or less than one, and gain read wrong by up to 0.3 dB.
+  Fix: window-mark pulse sources whose edges put time points exactly on
+  the window edges.
+- **Silent zero from an empty window.** A `meas` whose window lies beyond
+  the run returns 0 without an error. Fix: each bench checks that its
+  windows end before the run does and quits with an error otherwise.
+- **Quadrature set against the wrong phase.** Setting 90 and 270 degrees
+  against the excitation ignored the coupling network's lead at the pins.
+  Fix: the quadrature bench measures the fundamental phase of the pin
+  difference and delays the reference against it.
+- **A second loop in the boost-loop probe.** In the loops bench the copy
+  used for the boost loop first returned its load strings and biased its
+  pins from one vcm_in node of a bias block. Signal current into that node
+  moved the pins and closed a loop the macro does not have, reading the
+  boost margin as 65.6 deg instead of 88.9 deg at tt. Fix: the pins sit on
+  100 nF coupling capacitors and the loads return to an AC ground, as the
+  ladder does into the TIA's virtual ground.
+- **Sequencer counts lost at coarse steps.** The synthesised sequencer on
+  kit cells counts wrongly when ngspice takes the benches' coarse steps:
+  ready rose a count early at ss in the wakeup bench, and never rose in one
+  wakeup start at ff and in the function bench at ss. The same netlist
+  counts right with a 1 ns step. A bench-side step guard of pulse
+  breakpoints every 25 ns did not help, and 1 ns breakpoints over the whole
+  wake-up made even the sequencer alone take minutes, so neither is in.
+  Not fixed; the affected rows are listed in signoff/pending.
