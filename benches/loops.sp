@@ -81,6 +81,12 @@ rfiltn   outn filtn 160k
 cfiltp   filtp 0 100n
 cfiltn   filtn 0 100n
 
+* Starting guesses for the operating point of each code: at ss, code 6, the
+* solver otherwise fails every homotopy from the previous code's solution
+* and falls back to a transient operating point that is not the circuit's.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(drvp)={vdd/2} v(drvn)={vdd/2}
++ v(tiap)={vdd/2} v(tian)={vdd/2} v(mixp)={vdd/2} v(mixn)={vdd/2} v(dump)={vdd/2}
+
 * wire loads as in the core
 cw_mixp  mixp 0 20f
 cw_mixn  mixn 0 20f

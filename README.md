@@ -42,7 +42,9 @@ yet; every figure below comes from the schematic.
 ## Results
 
 All figures are from the schematic, run by `signoff run signoff/crila.toml`
-on 2026-12-22 (the run that `make check` makes). Unmet rows stand in
+on 2026-12-22 (the run that `make check` makes); the three loop rows are
+from `signoff sim signoff/crila.toml loops` at each corner after the loops
+bench got its operating-point guesses. Unmet rows stand in
 `signoff/pending` with their figures.
 
 | Row | Limit | tt 27 C 1.80 V | ss -40 C 1.62 V | ff 105 C 1.98 V |
@@ -52,9 +54,9 @@ on 2026-12-22 (the run that `make check` makes). Unmet rows stand in
 | mute (code 0 / code 7) | 1 % | 1.7e-7 % | 2.5e-7 % | 1.6e-7 % |
 | quadrature leak | 1 % | 0.065 % | 0.068 % | 0.054 % |
 | offset, 3 sigma of 30 samples | +/-10 mV | **-17.7 mV (unmet)** | - | - |
-| dm loop margin | 55 deg | 89.1 deg | **no crossing at one code (unmet)** | 88.3 deg |
-| cm loop margin | 55 deg | 59.5 deg | **43.2 deg (unmet)** | 58.0 deg |
-| boost loop margin | 55 deg | 88.9 deg | 92.2 deg (run rejected with dm loop) | 85.5 deg |
+| dm loop margin | 55 deg | 89.1 deg | 86.3 deg | 88.3 deg |
+| cm loop margin | 55 deg | 59.5 deg | 59.8 deg | 58.0 deg |
+| boost loop margin | 55 deg | 89.0 deg | 92.2 deg | 85.5 deg |
 | active power | 0.6 mW | 0.366 mW | - | - |
 | power-down current | 1 uA | - | - | 0.75 uA |
 | bias start-up | 5 us | 0.24 us | 0.29 us | 0.25 us |

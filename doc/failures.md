@@ -48,6 +48,13 @@ its cause and the fix. Figures are from schematic runs.
   boost margin as 65.6 deg instead of 88.9 deg at tt. Fix: the pins sit on
   100 nF coupling capacitors and the loads return to an AC ground, as the
   ladder does into the TIA's virtual ground.
+- **False operating point in the loops bench.** At ss, code 6, every
+  homotopy of the operating point failed from the previous code's solution,
+  ngspice fell back to a transient operating point, and the AC runs then
+  showed no differential unity crossing and a 43 deg common-mode margin,
+  where every other code gave about 100 deg and 60 deg. Fix: `.nodeset`
+  guesses at VDD/2 on the TIA's inputs, outputs, mixer outputs and dump;
+  code 6 then reads 99.0 deg and 59.9 deg like its neighbours.
 - **Sequencer counts lost at coarse steps.** The synthesised sequencer on
   kit cells counts wrongly when ngspice takes the benches' coarse steps:
   ready rose a count early at ss in the wakeup bench, and never rose in one
