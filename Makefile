@@ -6,7 +6,7 @@
 #                 whole sign-off of each configuration (what .ci/run calls)
 
 BUILD   := build
-YOSYS   ?= yosys
+NGSPICE ?= ngspice
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -16,15 +16,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: sequencer
 
-# Sequencer netlist of kit cells, synthesised from the RTL
-sequencer: $(BUILD)/crila_sequencer.sp
+# Sequencer logic for d_cosim, compiled by Verilator through ngspice's vlnggen
+SEQUENCER_RTL := rtl/crila_sequencer_cosim.v rtl/crila_sequencer.sv
 
-$(BUILD)/sequencer/crila_sequencer.json: rtl/crila_sequencer.sv scripts/synth_sequencer.tcl
-	mkdir -p $(BUILD)/sequencer
-	TMPDIR=/tmp $(YOSYS) -q -l $(BUILD)/sequencer/synth.log -c scripts/synth_sequencer.tcl
+sequencer: $(BUILD)/sequencer/crila_sequencer_cosim.so
 
-$(BUILD)/crila_sequencer.sp: $(BUILD)/sequencer/crila_sequencer.json scripts/json_to_spice.py
-	$(PYTHON) scripts/json_to_spice.py $< $@
+$(BUILD)/sequencer/crila_sequencer_cosim.so: $(SEQUENCER_RTL)
+	rm -rf $(BUILD)/sequencer && mkdir -p $(BUILD)/sequencer
+	cd $(BUILD)/sequencer && $(NGSPICE) vlnggen $(abspath $(SEQUENCER_RTL)) > vlnggen.log 2>&1 \
+	  || { tail -20 vlnggen.log; exit 1; }
+	@test -f $@ || { tail -20 $(BUILD)/sequencer/vlnggen.log; echo "error: vlnggen made no $@"; exit 1; }
 
 # Main job: the whole macro woken by its sequencer, sensor bench, code 7
 function: sequencer

@@ -7,7 +7,7 @@
 
 .include blocks/crila_core.sp
 .include blocks/crila.sp
-.include build/crila_sequencer.sp
+.include blocks/crila_sequencer.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param clock_cycles = 18

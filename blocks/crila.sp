@@ -1,8 +1,6 @@
 * ---------------------------------------------------------------------------
 * crila.sp   CRILA lock-in amplifier macro
 * ---------------------------------------------------------------------------
-* The sequencer is the synthesised netlist of kit cells that the build writes
-* as build/crila_sequencer.sp. Benches include it with the kit's cell library.
 
 .subckt crila vdda vddd vss inp inn ref gain2 gain1 gain0 pd clk outp outn ready
 

@@ -37,7 +37,7 @@ yet; every figure below comes from the schematic.
 | crila_divider | blocks/crila_divider.sp | M-2M current ladder of NMOS-and-PMOS units, 3 bits |
 | crila_ota | blocks/crila_ota.sp | folded-cascode OTA with second stage and pin-sensed CMFB |
 | crila_core, crila | blocks/crila_core.sp, blocks/crila.sp | the levels above: feedback strings, keeper, wiring |
-| crila_sequencer | rtl/crila_sequencer.sv | wake-up sequencer, synthesised onto sky130_fd_sc_hd |
+| crila_sequencer | rtl/crila_sequencer.sv, blocks/crila_sequencer.sp | wake-up sequencer; in simulation its RTL runs through d_cosim and Verilator behind kit buffer cells |
 
 ## Results
 
@@ -67,16 +67,18 @@ bench got its operating-point guesses. Unmet rows stand in
 | transconductor PMOS headroom (project row) | 50 mV | 494 mV | 214 mV | 779 mV |
 | transconductor M1 headroom (project row) | 50 mV | 138 mV | 170 mV | 102 mV |
 
-The missing ready at some corners comes from the sequencer's kit flops
-counting wrongly under ngspice's coarse time steps; see `doc/failures.md`.
-The real-number model, the sequencer's own bench and the OpenROAD flow are
+The sequencer's kit flops on transistors counted wrongly under ngspice's
+coarse time steps, so in every macro bench the sequencer's RTL runs as
+logic inside ngspice (d_cosim with a Verilator build), behind kit buffer
+cells on transistors at each pin and enable; see `doc/failures.md`. Its
+timing is to be signed off by the OpenROAD flow. The real-number model, the sequencer's own bench and the OpenROAD flow are
 not built yet.
 
 ## Use
 
-Tools the project needs: `signoff` (the project's sign-off command), ngspice,
-Yosys with `read_slang`, Icarus Verilog, Python 3, GNU make and the SKY130 kit
-under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff` is signed
+Tools the project needs: `signoff` (the project's sign-off command),
+ngspice 45 with XSPICE, Verilator with g++, Python 3, GNU make and the SKY130
+kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff` is signed
 off; SIGNOFF OPEN means that everything failing is on the pending list.
 
 ```

@@ -56,10 +56,15 @@ its cause and the fix. Figures are from schematic runs.
   guesses at VDD/2 on the TIA's inputs, outputs, mixer outputs and dump;
   code 6 then reads 99.0 deg and 59.9 deg like its neighbours.
 - **Sequencer counts lost at coarse steps.** The synthesised sequencer on
-  kit cells counts wrongly when ngspice takes the benches' coarse steps:
+  kit cells counted wrongly when ngspice took the benches' coarse steps:
   ready rose a count early at ss in the wakeup bench, and never rose in one
-  wakeup start at ff and in the function bench at ss. The same netlist
-  counts right with a 1 ns step. A bench-side step guard of pulse
-  breakpoints every 25 ns did not help, and 1 ns breakpoints over the whole
-  wake-up made even the sequencer alone take minutes, so neither is in.
-  Not fixed; the affected rows are listed in signoff/pending.
+  wakeup start at ff and in the function bench at ss. ngspice accepts one
+  step of several ns across a whole clock edge, so each latch of a flop is
+  solved like a DC bistable and lands in either state. A 25 ns breakpoint
+  guard, 1 ns breakpoints, gear, tighter reltol and trtol and a smaller
+  chgtol did not cure it. Fix: the sequencer's RTL runs as logic inside
+  ngspice through d_cosim and Verilator, with kit buffer cells on
+  transistors between it and every pin and enable. With it, function at ss
+  read ready at 13.50 us after pd fell and wakeup at ff 13.50 us (`signoff
+  sim` of each at that corner). The logic's timing is left to the OpenROAD
+  flow's static timing.
