@@ -102,7 +102,9 @@ The table lists the ten findings of the first review.
      - Moderate
      - Every bench but wakeup, startup and the sequencer's own gives the
        clock a fixed count of 18 cycles, so it stays low from about two
-       cycles after ready.
+       cycles after ready. In simulation the sequencer's RTL runs inside
+       ngspice through d_cosim behind kit buffer cells, so its count does
+       not depend on the time step.
      - CI time per bench, recorded in the README.
    * - R10
      - A narrow resistor unit has a large head and poor matching.

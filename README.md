@@ -42,27 +42,26 @@ yet; every figure below comes from the schematic.
 ## Results
 
 All figures are from the schematic, run by `signoff run signoff/crila.toml`
-on 2026-12-22 (the run that `make check` makes); the three loop rows are
-from `signoff sim signoff/crila.toml loops` at each corner after the loops
-bench got its operating-point guesses. Unmet rows stand in
-`signoff/pending` with their figures.
+on 2026-12-22 (the run that `make check` makes, in a clean clone). Every
+transistor row is met at every corner; the rows still open (the model, the
+sequencer's own bench and the OpenROAD flow) stand in `signoff/pending`.
 
 | Row | Limit | tt 27 C 1.80 V | ss -40 C 1.62 V | ff 105 C 1.98 V |
 |---|---|---|---|---|
 | gain error, code 1 | +/-1 dB | 0.017 dB | -0.064 dB | -0.118 dB |
-| gain error, code 7 | +/-1 dB | 0.019 dB | -0.045 dB | -0.098 dB |
+| gain error, code 7 | +/-1 dB | 0.017 dB | -0.050 dB | -0.102 dB |
 | mute (code 0 / code 7) | 1 % | 1.7e-7 % | 2.5e-7 % | 1.6e-7 % |
-| quadrature leak | 1 % | 0.065 % | 0.068 % | 0.054 % |
-| offset, 3 sigma of 30 samples | +/-10 mV | **-17.7 mV (unmet)** | - | - |
+| quadrature leak | 1 % | 0.065 % | 0.069 % | 0.053 % |
+| offset, 3 sigma of 30 samples | +/-10 mV | -5.86 mV to +5.64 mV | - | - |
 | dm loop margin | 55 deg | 89.1 deg | 86.3 deg | 88.3 deg |
 | cm loop margin | 55 deg | 59.5 deg | 59.8 deg | 58.0 deg |
 | boost loop margin | 55 deg | 89.0 deg | 92.2 deg | 85.5 deg |
 | active power | 0.6 mW | 0.366 mW | - | - |
 | power-down current | 1 uA | - | - | 0.75 uA |
 | bias start-up | 5 us | 0.24 us | 0.29 us | 0.25 us |
-| wake-up to ready | 20 us | 14.5 us | 13.5 us | **one start has no ready (unmet)** |
-| wake-up common mode | 10 mV | 2.7 mV | 8.6 mV | rejected with ready |
-| function (code 7, Rs 15.557 kOhm) | +/-1 dB | 0.023 dB | **no ready (unmet)**; gain error -0.045 dB | -0.277 dB |
+| wake-up to ready | 20 us | 13.50 us | 13.50 us | 13.50 us |
+| wake-up common mode | 10 mV | 2.1 mV | 5.2 mV | 3.0 mV |
+| function (code 7, Rs 15.557 kOhm) | +/-1 dB | 0.023 dB | -0.044 dB | -0.277 dB |
 | divider at +/-3.2 uA (project row) | 2 % | 0.22 % | 0.99 % | 0.10 % |
 | transconductor PMOS headroom (project row) | 50 mV | 494 mV | 214 mV | 779 mV |
 | transconductor M1 headroom (project row) | 50 mV | 138 mV | 170 mV | 102 mV |
@@ -98,21 +97,22 @@ and wakes through the sequencer, with the clock stopped 18 cycles after
 wake-up. `tests/measurements.py` runs each bench's own measurement on
 behavioural stand-ins with known answers (`tests/cases/`).
 
-Time of each bench at each corner, schematic, one ngspice thread
-(signoff run of 2026-12-22):
+Wall time of each bench at each corner, schematic, one ngspice thread a
+run (signoff run of 2026-12-22 in a clean clone, with signoff running its
+runs side by side on an 8-core machine; the whole `.ci/run` took 1 min 54 s):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| gain | 59 s | 56 s | 60 s |
-| quadrature | 31 s | 30 s | 33 s |
-| offset (30 samples, tt only) | 11 s each | - | - |
-| loops | 56 s | 49 s | 35 s |
-| power (tt only) | 9 s | - | - |
-| powerdown (ff only) | - | - | 2 s |
-| startup | 1 s | 1 s | 1 s |
-| wakeup | 24 s | 24 s | 26 s |
-| function | 10 s | 10 s | 12 s |
-| divider | under 1 s | under 1 s | under 1 s |
+| gain | 29 s | 34 s | 32 s |
+| quadrature | 19 s | 22 s | 19 s |
+| offset (30 samples, tt only) | 7 to 9 s each | - | - |
+| loops | 56 s | 42 s | 41 s |
+| power (tt only) | 8 s | - | - |
+| powerdown (ff only) | - | - | 1 s |
+| startup | under 1 s | 1 s | 1 s |
+| wakeup | 27 s | 25 s | 22 s |
+| function | 9 s | 12 s | 9 s |
+| divider | under 1 s | under 1 s | 1 s |
 | transconductor | 3 s | 3 s | 3 s |
 
 The whole `signoff run` takes about 2.5 minutes on this machine's cores.
