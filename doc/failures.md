@@ -67,4 +67,12 @@ its cause and the fix. Figures are from schematic runs.
   transistors between it and every pin and enable. With it, function at ss
   read ready at 13.50 us after pd fell and wakeup at ff 13.50 us (`signoff
   sim` of each at that corner). The logic's timing is left to the OpenROAD
-  flow's static timing.
+  flow's static timing. The same miscount had spoiled the offset row: its
+  3 sigma bound of -17.7 mV came from samples in which the macro was not
+  awake. Rerun with signoff's settings and ready and cm_en saved, sample 10
+  of that run (-17.3 mV) showed ready never rising and cm_en falling again
+  inside the measurement window. With the sequencer under d_cosim the same
+  30 samples give a bound of -5.86 mV to +5.64 mV (clean-clone `signoff
+  run`, schematic), with no change to the circuit. The offset bench did not
+  check that the macro was awake, and the other macro benches check it
+  only through their own figures.
