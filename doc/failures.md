@@ -73,6 +73,7 @@ its cause and the fix. Figures are from schematic runs.
   of that run (-17.3 mV) showed ready never rising and cm_en falling again
   inside the measurement window. With the sequencer under d_cosim the same
   30 samples give a bound of -5.86 mV to +5.64 mV (clean-clone `signoff
-  run`, schematic), with no change to the circuit. The offset bench did not
-  check that the macro was awake, and the other macro benches check it
-  only through their own figures.
+  run`, schematic), with no change to the circuit. No macro bench yet
+  fails when ready or cm_en is low inside its measurement window (the
+  function and wakeup benches measure when ready rises, no more); this
+  stands in `signoff/pending` under awake_check.
