@@ -48,7 +48,7 @@ rbit2 code gain2 10k
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(ready) v(pd) v(vdda)
+save v(outp) v(outn) v(inp) v(inn) v(ready) v(pd) v(vdda) v(xdut.cm_en)
 tran 1u 2.55m 0 5u
 let out_diff = v(outp) - v(outn)
 let pin_diff = v(inp) - v(inn)
@@ -61,6 +61,20 @@ let start_anti = start_in + segment
 let stop_anti = start_anti + period
 if stop_anti > t_end
   echo "error: measurement window ends after the run"
+  quit 1
+end
+
+* the macro must be awake through the whole window
+let ready_least = -1
+let cm_en_least = -1
+meas tran ready_least min v(ready) from=$&start_in to=$&stop_anti
+meas tran cm_en_least min v(xdut.cm_en) from=$&start_in to=$&stop_anti
+if ready_least < awake_level
+  echo "error: ready low inside the measurement window"
+  quit 1
+end
+if cm_en_least < awake_level
+  echo "error: cm_en low inside the measurement window"
   quit 1
 end
 

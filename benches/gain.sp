@@ -50,7 +50,7 @@ rbit2 bit2 gain2 10k
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn)
+save v(outp) v(outn) v(inp) v(inn) v(ready) v(xdut.cm_en)
 tran 1u 22.55m 0 5u
 let out_diff = v(outp) - v(outn)
 let pin_diff = v(inp) - v(inn)
@@ -61,6 +61,20 @@ let t_end = time[length(time) - 1]
 let last_stop = t_signal + 18 * segment
 if last_stop > t_end
   echo "error: measurement window ends after the run"
+  quit 1
+end
+let first_start = t_signal + 0.2 * period
+* the macro must be awake through the whole window
+let ready_least = -1
+let cm_en_least = -1
+meas tran ready_least min v(ready) from=$&first_start to=$&last_stop
+meas tran cm_en_least min v(xdut.cm_en) from=$&first_start to=$&last_stop
+if ready_least < awake_level
+  echo "error: ready low inside the measurement window"
+  quit 1
+end
+if cm_en_least < awake_level
+  echo "error: cm_en low inside the measurement window"
   quit 1
 end
 foreach pair 0 1 2 3 4 5 6 7 8

@@ -12,6 +12,10 @@
 
 .param clock_cycles = 18
 
+* ready and the internal cm_en count as high above half the supply; every
+* macro bench quits with an error if either is lower inside its window
+.csparam awake_level = {vdd / 2}
+
 * supplies
 vdda_supply vdda 0 {vdd}
 vddd_supply vddd 0 {vdd}

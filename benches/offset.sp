@@ -34,7 +34,7 @@ rbit2 code gain2 10k
 
 .control
 set num_threads=1
-save v(outp) v(outn)
+save v(outp) v(outn) v(ready) v(xdut.cm_en)
 tran 1u 1.3m 0 5u
 let out_diff = v(outp) - v(outn)
 let start = t_signal + 0.2 * period
@@ -42,6 +42,19 @@ let stop = start + period
 let t_end = time[length(time) - 1]
 if stop > t_end
   echo "error: measurement window ends after the run"
+  quit 1
+end
+* the macro must be awake through the whole window
+let ready_least = -1
+let cm_en_least = -1
+meas tran ready_least min v(ready) from=$&start to=$&stop
+meas tran cm_en_least min v(xdut.cm_en) from=$&start to=$&stop
+if ready_least < awake_level
+  echo "error: ready low inside the measurement window"
+  quit 1
+end
+if cm_en_least < awake_level
+  echo "error: cm_en low inside the measurement window"
   quit 1
 end
 meas tran out_avg avg out_diff from=$&start to=$&stop

@@ -49,7 +49,7 @@ rbit2 code gain2 10k
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn)
+save v(outp) v(outn) v(inp) v(inn) v(ready) v(xdut.cm_en)
 let start_in = t_signal + 0.2 * period
 let stop_in = start_in + period
 let start_anti = start_in + segment
@@ -62,6 +62,19 @@ let pin_diff = v(inp) - v(inn)
 let t_end = time[length(time) - 1]
 if stop_anti > t_end
   echo "error: measurement window ends after the run"
+  quit 1
+end
+* the macro must be awake through the whole window
+let ready_least = -1
+let cm_en_least = -1
+meas tran ready_least min v(ready) from=$&start_in to=$&stop_anti
+meas tran cm_en_least min v(xdut.cm_en) from=$&start_in to=$&stop_anti
+if ready_least < awake_level
+  echo "error: ready low inside the measurement window"
+  quit 1
+end
+if cm_en_least < awake_level
+  echo "error: cm_en low inside the measurement window"
   quit 1
 end
 meas tran out_0 avg out_diff from=$&start_in to=$&stop_in
@@ -87,6 +100,19 @@ let pin_diff = v(inp) - v(inn)
 let t_end = time[length(time) - 1]
 if stop_anti > t_end
   echo "error: measurement window ends after the run"
+  quit 1
+end
+* the macro must be awake through the whole window
+let ready_least = -1
+let cm_en_least = -1
+meas tran ready_least min v(ready) from=$&start_in to=$&stop_anti
+meas tran cm_en_least min v(xdut.cm_en) from=$&start_in to=$&stop_anti
+if ready_least < awake_level
+  echo "error: ready low inside the measurement window"
+  quit 1
+end
+if cm_en_least < awake_level
+  echo "error: cm_en low inside the measurement window"
   quit 1
 end
 meas tran out_90 avg out_diff from=$&start_in to=$&stop_in

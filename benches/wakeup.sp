@@ -39,7 +39,7 @@ spinn inn pinlevel pinlow 0 start_switch
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(ready) v(pd)
+save v(outp) v(outn) v(ready) v(pd) v(xdut.cm_en)
 set worst_ready = 0
 set worst_cm = 0
 foreach start 1 2 3
@@ -54,8 +54,27 @@ foreach start 1 2 3
   let level = supply / 2
   let window_end = t_wake + 40u
   unlet pd_fall ready_rise cm_high cm_low
+  let ready_rise = -1
   meas tran pd_fall when v(pd)=$&level fall=1
   meas tran ready_rise when v(ready)=$&level rise=1
+  if ready_rise < 0
+    echo "error: start $start: ready never rises"
+    quit 1
+  end
+  * the macro must stay awake from just after ready's edge to the window's end
+  let awake_from = ready_rise + 0.1u
+  let ready_least = -1
+  let cm_en_least = -1
+  meas tran ready_least min v(ready) from=$&awake_from to=$&window_end
+  meas tran cm_en_least min v(xdut.cm_en) from=$&awake_from to=$&window_end
+  if ready_least < awake_level
+    echo "error: start $start: ready low again inside the window"
+    quit 1
+  end
+  if cm_en_least < awake_level
+    echo "error: start $start: cm_en low inside the window"
+    quit 1
+  end
   let common_mode = (v(outp) + v(outn)) / 2 - supply / 2
   meas tran cm_high max common_mode from=$&ready_rise to=$&window_end
   meas tran cm_low min common_mode from=$&ready_rise to=$&window_end

@@ -17,6 +17,9 @@
 .param cm_pin_slope    = 0
 .param ready_tau       = 14.427u
 .param ready_pin_slope = 0
+.param ready_never     = 0
+.param sleep_at        = 1
+.param cm_sleep_at     = 1
 .param analog_current  = 100u
 .param digital_current = 1u
 .param ladder_error1   = 0
@@ -69,12 +72,16 @@ bcm  cm vss v = v(vdda, vss) / 2 + cm_offset
 boutp outp vss v = v(cm) + v(demod) / 2
 boutn outn vss v = v(cm) - v(demod) / 2
 
-* ready after a delay of ready_tau ln 2 from pd falling
+* ready after a delay of ready_tau ln 2 from pd falling, never with
+* ready_never set, and low again from sleep_at; the internal enable cm_en
+* rises at a third of the ramp and falls again at cm_sleep_at
 bawake awake vss v = v(pd, vss) < v(vddd, vss) / 2 ? 1 : 0
 rramp  awake ramp {ready_tau / 1n}
 cramp  ramp vss 1n
 bready ready vss v = v(ramp) > 0.5 + ready_pin_slope
-+ * ((v(inp, vss) + v(inn, vss)) / 2 - v(vdda, vss) / 2) ? v(vddd, vss) : 0
++ * ((v(inp, vss) + v(inn, vss)) / 2 - v(vdda, vss) / 2)
++ && ready_never < 0.5 && time < sleep_at ? v(vddd, vss) : 0
+bcm_en cm_en vss v = v(ramp) > 0.3 && time < cm_sleep_at ? v(vddd, vss) : 0
 
 * supply currents
 ianalog  vdda vss {analog_current}

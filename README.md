@@ -70,8 +70,8 @@ The sequencer's kit flops on transistors counted wrongly under ngspice's
 coarse time steps, so in every macro bench the sequencer's RTL runs as
 logic inside ngspice (d_cosim with a Verilator build), behind kit buffer
 cells on transistors at each pin and enable; see `doc/failures.md`. Its
-timing is to be signed off by the OpenROAD flow. The real-number model, the sequencer's own bench and the OpenROAD flow are
-not built yet.
+timing is to be signed off by the OpenROAD flow. The real-number model, the
+sequencer's own bench and the OpenROAD flow are not built yet.
 
 ## Use
 
@@ -94,8 +94,11 @@ Plain ngspice decks in `benches/`, each printing the figures that its rows
 judge. `benches/macro_pins.sp` holds the pin table's supplies, pd, clock and
 output loads; every macro bench starts from the power-down operating point
 and wakes through the sequencer, with the clock stopped 18 cycles after
-wake-up. `tests/measurements.py` runs each bench's own measurement on
-behavioural stand-ins with known answers (`tests/cases/`).
+wake-up. A macro bench quits with an error, and prints no figure, if ready
+or the internal cm_en is below half the supply anywhere in its measurement
+window. `tests/measurements.py` runs each bench's own measurement on
+behavioural stand-ins with known answers (`tests/cases/`), among them a
+macro that never wakes and one whose ready or cm_en falls inside a window.
 
 Wall time of each bench at each corner, schematic, one ngspice thread a
 run (signoff run of 2026-12-22 in a clean clone, with signoff running its
@@ -115,7 +118,7 @@ runs side by side on an 8-core machine; the whole `.ci/run` took 1 min 54 s):
 | divider | under 1 s | under 1 s | 1 s |
 | transconductor | 3 s | 3 s | 3 s |
 
-The whole `signoff run` takes about 2.5 minutes on this machine's cores.
+Its spec check took 103 s of that.
 
 ## Records
 

@@ -73,7 +73,10 @@ its cause and the fix. Figures are from schematic runs.
   of that run (-17.3 mV) showed ready never rising and cm_en falling again
   inside the measurement window. With the sequencer under d_cosim the same
   30 samples give a bound of -5.86 mV to +5.64 mV (clean-clone `signoff
-  run`, schematic), with no change to the circuit. No macro bench yet
-  fails when ready or cm_en is low inside its measurement window (the
-  function and wakeup benches measure when ready rises, no more); this
-  stands in `signoff/pending` under awake_check.
+  run`, schematic), with no change to the circuit. Fix for the benches:
+  every macro bench (gain, quadrature, offset, power, function, wakeup) now
+  quits with an error when ready or the internal cm_en is below half the
+  supply anywhere in its measurement window, and a known-answer case for
+  each shows the error. The check also caught a run in which d_cosim could
+  not load the logic (not yet built): ngspice went on without it, and the
+  bench now fails where it would have printed a figure of a macro asleep.
