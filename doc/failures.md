@@ -58,9 +58,10 @@ its cause and the fix. Figures are from schematic runs.
 - **Sequencer counts lost at coarse steps.** The synthesised sequencer on
   kit cells counted wrongly when ngspice took the benches' coarse steps:
   ready rose a count early at ss in the wakeup bench, and never rose in one
-  wakeup start at ff and in the function bench at ss. ngspice accepts one
-  step of several ns across a whole clock edge, so each latch of a flop is
-  solved like a DC bistable and lands in either state. A 25 ns breakpoint
+  wakeup start at ff and in the function bench at ss. The likely cause,
+  not proven: ngspice accepts one step of several ns across a whole clock
+  edge, so each latch of a flop is solved like a DC bistable and lands in
+  either state. A 25 ns breakpoint
   guard, 1 ns breakpoints, gear, tighter reltol and trtol and a smaller
   chgtol did not cure it. Fix: the sequencer's RTL runs as logic inside
   ngspice through d_cosim and Verilator, with kit buffer cells on
