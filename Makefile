@@ -31,9 +31,11 @@ $(BUILD)/sequencer/crila_sequencer_cosim.so: $(SEQUENCER_RTL)
 function: sequencer
 	$(SIGNOFF) sim signoff/crila.toml function --corner tt_27C_1v80
 
-# Known-answer tests of the benches' own measurements
+# Known-answer tests of the benches' own measurements, and the wire loads'
+# inner nets
 test:
 	$(PYTHON) tests/measurements.py
+	$(PYTHON) tests/loads_paths.py
 
 # Whole sign-off of each configuration; signoff exits 1 on FAIL, 2 on ERROR
 signoff: sequencer

@@ -21,6 +21,12 @@ rg0     g0   gain0 10k
 
 xdut vdda 0 in out dump gain2 gain1 gain0 crila_divider
 
+* wire loads of the schematic
+.include loads/crila_divider.sp
+xdut_loads 0 in xdut.n1 xdut.n0 xdut.t0 xdut.xleg2.tap xdut.xleg1.tap
++ xdut.xleg0.tap xdut.b2 xdut.b2_n xdut.b1 xdut.b1_n xdut.b0 xdut.b0_n
++ crila_divider_loads
+
 .control
 set num_threads=1
 op

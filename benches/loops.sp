@@ -2,9 +2,9 @@ CRILA loops: TIA differential and common-mode loops, transconductor boost loop
 * ---------------------------------------------------------------------------
 * loops.sp   Loop margins by Tian's method
 * ---------------------------------------------------------------------------
-* The core is built here from its own blocks with a probe in each OTA output,
-* between the output stage and everything it drives (pin load, CMFB sense,
-* Rf). Each probe is a voltage source whose plus node is the driver side and
+* The core's OTA output stage (drvp, drvn) and the node where Rf, the CMFB
+* sense and the pad meet (outp, outn) are separate ports, joined in the macro.
+* Here a probe sits between them on each side. Each probe is a voltage source whose plus node is the driver side and
 * a current source into the driver side. A loop takes a voltage run and a
 * current run, driven in antiphase for the differential loop and in phase for
 * the common-mode loop, with mode variables v = (v(drvp) -+ v(drvn)) / 2 and
@@ -60,12 +60,8 @@ cw_inn_i inn_i 0 30f
 * Core with the loops opened at the OTA outputs
 * ---------------------------------------------------------------------------
 
-xmixer   vdda 0 ref inp_i inn_i mixp mixn crila_mixer
-xdivp    vdda 0 mixp tiap dump gain2 gain1 gain0 crila_divider
-xdivn    vdda 0 mixn tian dump gain2 gain1 gain0 crila_divider
-xrdump   dump vcm_in 0 sky130_fd_pr__res_high_po w=0.35 l=215
-xota     vdda 0 tiap tian drvp drvn outp outn vcm ibn_ota bias_en cm_en crila_ota
-xfb      outp outn tiap tian 0 crila_tia_feedback
+xcore    vdda 0 ref inp_i inn_i drvp drvn outp outn gain2 gain1 gain0
++ vcm vcm_in ibn_ota bias_en cm_en crila_core
 
 * probes, driver side first
 vinjp    drvp outp dc 0 ac 0
@@ -85,14 +81,49 @@ cfiltn   filtn 0 100n
 * solver otherwise fails every homotopy from the previous code's solution
 * and falls back to a transient operating point that is not the circuit's.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(drvp)={vdd/2} v(drvn)={vdd/2}
-+ v(tiap)={vdd/2} v(tian)={vdd/2} v(mixp)={vdd/2} v(mixn)={vdd/2} v(dump)={vdd/2}
++ v(xcore.tiap)={vdd/2} v(xcore.tian)={vdd/2} v(xcore.mixp)={vdd/2}
++ v(xcore.mixn)={vdd/2} v(xcore.dump)={vdd/2}
 
-* wire loads as in the core
-cw_mixp  mixp 0 20f
-cw_mixn  mixn 0 20f
-cw_tiap  tiap 0 30f
-cw_tian  tian 0 30f
-cw_dump  dump 0 30f
+* ---------------------------------------------------------------------------
+* Core wire loads, while its schematic is simulated
+* ---------------------------------------------------------------------------
+
+.include loads/crila_core.sp
+.include loads/crila_mixer.sp
+.include loads/crila_divider.sp
+.include loads/crila_ota.sp
+
+* core
+xloads_core 0 xcore.mixp xcore.mixn xcore.tiap xcore.tian xcore.dump outp outn
++ crila_core_loads
+
+* mixer
+xloads_mixer 0 xcore.xmixer.ref_b xcore.xmixer.phi xcore.xmixer.phi_n inp_i
++ inn_i crila_mixer_loads
+
+* plus divider
+xloads_divp 0 xcore.mixp xcore.xdivp.n1 xcore.xdivp.n0 xcore.xdivp.t0
++ xcore.xdivp.xleg2.tap xcore.xdivp.xleg1.tap xcore.xdivp.xleg0.tap
++ xcore.xdivp.b2 xcore.xdivp.b2_n xcore.xdivp.b1 xcore.xdivp.b1_n
++ xcore.xdivp.b0 xcore.xdivp.b0_n crila_divider_loads
+
+* minus divider
+xloads_divn 0 xcore.mixn xcore.xdivn.n1 xcore.xdivn.n0 xcore.xdivn.t0
++ xcore.xdivn.xleg2.tap xcore.xdivn.xleg1.tap xcore.xdivn.xleg0.tap
++ xcore.xdivn.b2 xcore.xdivn.b2_n xcore.xdivn.b1 xcore.xdivn.b1_n
++ xcore.xdivn.b0 xcore.xdivn.b0_n crila_divider_loads
+
+* OTA
+xloads_ota 0 xcore.xota.bias_en_b xcore.xota.preset xcore.xota.nbias
++ xcore.xota.vbp2 xcore.xota.vbn2 xcore.xota.vbpc xcore.xota.bpc1
++ xcore.xota.bpc2 xcore.xota.vbnc xcore.xota.bnc1 xcore.xota.tail
++ xcore.xota.foldp xcore.xota.foldn xcore.xota.stagep xcore.xota.stagen
++ xcore.xota.sinkp xcore.xota.sinkn xcore.xota.zp1 xcore.xota.zn1
++ xcore.xota.zp2 xcore.xota.zn2 xcore.xota.zp3 xcore.xota.zn3 xcore.xota.zp
++ xcore.xota.zn xcore.xota.rsp1 xcore.xota.rsn1 xcore.xota.vcms
++ xcore.xota.tailcm xcore.xota.cma xcore.xota.cmb xcore.xota.tailsw
++ xcore.xota.dcm xcore.xota.pcm xcore.xota.vctrl xcore.xota.rcm1
++ xcore.xota.vccm crila_ota_loads
 
 * ---------------------------------------------------------------------------
 * Transconductor boost loop

@@ -39,3 +39,6 @@ cready  ready    0 20f
 
 * macro
 xdut vdda vddd 0 inp inn ref gain2 gain1 gain0 pd clk outp outn ready crila
+
+* the core's wire loads, while its schematic is simulated
+.include benches/core_loads.sp

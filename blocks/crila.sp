@@ -14,7 +14,7 @@ xbias vdda vss bias_en vcm vcm_in ibn_gm ibn_ota crila_bias
 xgm vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i crila_transconductor
 
 * mixer, dividers and TIA
-xcore vdda vss ref outp_i outn_i outp outn gain2 gain1 gain0
+xcore vdda vss ref outp_i outn_i outp outn outp outn gain2 gain1 gain0
 + vcm vcm_in ibn_ota bias_en cm_en crila_core
 
 * wire loads

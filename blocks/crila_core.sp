@@ -36,16 +36,23 @@ xt5 m4 b  vss crila_rf_ten
 .subckt crila_tia_feedback outp outn inp inn vss
 xrfp outn inp vss crila_rf                           $ 50 units, 100 kOhm
 xrfn outp inn vss crila_rf
-xcfp outn inp sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ Cf, 2 pF
-xcfn outp inn sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6   $ Cf, 2 pF
+
+* Cf, 2 pF a side in two units, bottom plates on the low-impedance outputs
+xcfp1 inp outn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4   $ 1 pF unit
+xcfp2 inp outn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcfn1 inn outp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcfn2 inn outp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 .ends crila_tia_feedback
 
 * ---------------------------------------------------------------------------
 * Core
 * ---------------------------------------------------------------------------
 
-.subckt crila_core vdda vss ref inp_i inn_i outp outn gain2 gain1 gain0
+.subckt crila_core vdda vss ref inp_i inn_i drvp drvn outp outn gain2 gain1 gain0
 + vcm vcm_in ibn_ota bias_en cm_en
+* drvp and drvn are the OTA's output stage, outp and outn the node where Rf,
+* the CMFB sense and the pad meet. The level above joins them, and the loops
+* bench breaks each loop between them.
 
 * commutator
 xmixer vdda vss ref inp_i inn_i mixp mixn crila_mixer
@@ -61,13 +68,6 @@ xdivn vdda vss mixn tian dump gain2 gain1 gain0 crila_divider
 xrdump dump vcm_in vss sky130_fd_pr__res_high_po w=0.35 l=215   $ 200 kOhm, 0.3 uA of residual moves the dump 60 mV
 
 * transimpedance amplifier, CMFB sensing at the pins
-xota vdda vss tiap tian outp outn outp outn vcm ibn_ota bias_en cm_en crila_ota
+xota vdda vss tiap tian drvp drvn outp outn vcm ibn_ota bias_en cm_en crila_ota
 xfb  outp outn tiap tian vss crila_tia_feedback
-
-* wire loads
-cw_mixp mixp vss 20f
-cw_mixn mixn vss 20f
-cw_tiap tiap vss 30f
-cw_tian tian vss 30f
-cw_dump dump vss 30f
 .ends crila_core

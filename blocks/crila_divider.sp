@@ -20,7 +20,6 @@ xfixed node tap vdda vss vdda vss crila_divider_unit
 * steering half, one unit to each side
 xout  tap out  bit   bit_n vdda vss crila_divider_unit
 xdump tap dump bit_n bit   vdda vss crila_divider_unit
-cw_tap tap vss 5f
 .ends crila_divider_leg
 
 .subckt crila_gate_driver in out out_n vdda vss
@@ -32,8 +31,6 @@ xn2 out out_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 xp2 out out_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
-cw_out_n out_n vss 5f
-cw_out   out   vss 10f
 .ends crila_gate_driver
 
 .subckt crila_divider vdda vss in out dump gain2 gain1 gain0
@@ -53,10 +50,4 @@ xleg0    n0 out dump b0 b0_n vdda vss crila_divider_leg
 * 2M termination to the dump
 xterm1 n0 t0 vdda vss vdda vss crila_divider_unit
 xterm2 t0 dump vdda vss vdda vss crila_divider_unit
-
-* wire loads
-cw_in in vss 20f
-cw_n1 n1 vss 5f
-cw_n0 n0 vss 5f
-cw_t0 t0 vss 5f
 .ends crila_divider

@@ -33,11 +33,4 @@ xs2 inn_i outn_i phi phi_n vdda vss crila_mixer_switch
 * crossed pair, on while ref is low
 xs3 inp_i outn_i phi_n phi vdda vss crila_mixer_switch
 xs4 inn_i outp_i phi_n phi vdda vss crila_mixer_switch
-
-* wire loads
-cw_ref_b ref_b vss 5f
-cw_phi   phi   vss 20f
-cw_phi_n phi_n vss 20f
-cw_inp_i inp_i vss 10f
-cw_inn_i inn_i vss 10f
 .ends crila_mixer

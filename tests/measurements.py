@@ -19,7 +19,9 @@ CASES = ROOT / "tests" / "cases"
 STAND_IN = CASES / "ideal_macro.sp"
 TIMEOUT_S = 900
 
-REAL_INCLUDE = re.compile(r"^\.include\s+(blocks/|build/|\$PDK_ROOT/)", re.IGNORECASE)
+REAL_INCLUDE = re.compile(r"^\.include\s+(blocks/|build/|loads/|benches/core_loads\.sp|\$PDK_ROOT/)",
+                          re.IGNORECASE)
+LOADS_INSTANCE = re.compile(r"^x\S*\s.*\s\w+_loads\s*$", re.IGNORECASE)
 PINS_INCLUDE = re.compile(r"^\.include\s+benches/macro_pins\.sp\s*$", re.IGNORECASE)
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 EXPECT_VALUE = re.compile(r"^\*\s*expect:\s*(\w+)\s*=\s*(\S+)\s*\+-\s*(\S+)\s*$")
@@ -55,11 +57,26 @@ def stand_in_lines(case):
     return [f".include {STAND_IN}", f".include {case}"]
 
 
+def without_loads(lines):
+    """Drop the schematic wire-load instances, which reach inner nets of the real blocks."""
+    logical = []
+    for line in lines:
+        if line.startswith("+") and logical:
+            logical[-1].append(line)
+        else:
+            logical.append([line])
+    kept = []
+    for group in logical:
+        if not LOADS_INSTANCE.match(" ".join(part.lstrip("+") for part in group)):
+            kept += group
+    return kept
+
+
 def build_deck(bench, case):
     deck = ROOT / "benches" / f"{bench}.sp"
     if not deck.is_file():
         raise CaseError(f"no bench deck {deck.relative_to(ROOT)}")
-    lines = deck.read_text().splitlines()
+    lines = without_loads(deck.read_text().splitlines())
     out = [lines[0], ".param vdd = 1.8"]
     swapped = False
     for line in lines[1:]:

@@ -141,6 +141,16 @@ rgp inp vss {loop_rg}
 rgn inn vss {loop_rg}
 .ends crila_tia_feedback
 
+.subckt crila_core vdda vss ref inp_i inn_i drvp drvn outp outn gain2 gain1 gain0
++ vcm vcm_in ibn_ota bias_en cm_en
+xmixer vdda vss ref inp_i inn_i mixp mixn crila_mixer
+xdivp  vdda vss mixp tiap dump gain2 gain1 gain0 crila_divider
+xdivn  vdda vss mixn tian dump gain2 gain1 gain0 crila_divider
+xrdump dump vcm_in vss sky130_fd_pr__res_high_po w=0.35 l=215
+xota   vdda vss tiap tian drvp drvn outp outn vcm ibn_ota bias_en cm_en crila_ota
+xfb    outp outn tiap tian vss crila_tia_feedback
+.ends crila_core
+
 .subckt crila_mixer vdda vss ref inp_i inn_i outp_i outn_i
 rinp inp_i outp_i 1k
 rinn inn_i outn_i 1k
