@@ -18,6 +18,10 @@ PARAM = re.compile(r"^\w+=")
 
 DRAWN = ("crila_mixer", "crila_divider", "crila_ota", "crila_core")
 
+# decks that only ever simulate the drawn core's extraction, which brings
+# its own wiring capacitance
+EXTRACTED_ONLY = {"core.sp"}
+
 
 class LoadsError(Exception):
     pass
@@ -144,7 +148,8 @@ def main(argv):
     subckts = read_subckts(files)
     failed = 0
     # include fragments open with their banner and are checked through the decks
-    decks = [d for d in sorted((ROOT / "benches").glob("*.sp")) if not d.read_text().startswith("*")]
+    decks = [d for d in sorted((ROOT / "benches").glob("*.sp"))
+             if not d.read_text().startswith("*") and d.name not in EXTRACTED_ONLY]
     for deck in decks:
         try:
             count = check_deck(deck, subckts)

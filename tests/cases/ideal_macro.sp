@@ -37,6 +37,7 @@
 .param boost_dc        = 300
 .param boost_p1        = 10k
 .param boost_p2        = 5meg
+.param mixer_swap      = 0
 
 * ---------------------------------------------------------------------------
 * Lock-in macro
@@ -152,8 +153,14 @@ xfb    outp outn tiap tian vss crila_tia_feedback
 .ends crila_core
 
 .subckt crila_mixer vdda vss ref inp_i inn_i outp_i outn_i
-rinp inp_i outp_i 1k
-rinn inn_i outn_i 1k
+* 1 kOhm straight while ref is high and crossed while it is low, with a
+* smooth change of conductance at the edge; mixer_swap crosses the outputs
+bhigh high vss v = 0.5 + 0.5 * tanh(40 * (v(ref, vss) / v(vdda, vss) - 0.5))
+bphase phase vss v = v(high) * (1 - mixer_swap) + (1 - v(high)) * mixer_swap
+bstraightp inp_i outp_i i = v(inp_i, outp_i) / 1k * v(phase)
+bstraightn inn_i outn_i i = v(inn_i, outn_i) / 1k * v(phase)
+bcrossp    inp_i outn_i i = v(inp_i, outn_i) / 1k * (1 - v(phase))
+bcrossn    inn_i outp_i i = v(inn_i, outp_i) / 1k * (1 - v(phase))
 rop outp_i vss 1meg
 ron outn_i vss 1meg
 .ends crila_mixer

@@ -1,0 +1,11 @@
+* ---------------------------------------------------------------------------
+* core_swapped_mixer.case.sp   Mixer outputs crossed, so the sign flips
+* ---------------------------------------------------------------------------
+* bench: core
+* expect: no error_code7_db
+.global gain2 gain1 gain0
+.param loop_rf = 100k
+.param loop_rg = 1e12
+.param dm_dc   = 1e6
+.param dm_p1   = 100k
+.param mixer_swap = 1
