@@ -2,6 +2,7 @@
 # Makefile   CRILA build, main job and tests
 # ---------------------------------------------------------------------------
 # make function   builds the sequencer and runs the function bench at typical
+# make crossings  runs each block's shortest bench at the crossing corners
 # make check      builds everything and runs the measurement tests and the
 #                 whole sign-off of each configuration (what .ci/run calls)
 
@@ -11,7 +12,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer function test signoff check clean
+.PHONY: all sequencer function test signoff check crossings clean
 .DELETE_ON_ERROR:
 
 all: sequencer
@@ -36,6 +37,10 @@ function: sequencer
 test:
 	$(PYTHON) tests/measurements.py
 	$(PYTHON) tests/loads_paths.py
+
+# Shortest bench of each block at the crossing corners, outside CI
+crossings: sequencer
+	bash scripts/crossings.sh
 
 # Whole sign-off of each configuration; signoff exits 1 on FAIL, 2 on ERROR
 signoff: sequencer
