@@ -10,6 +10,13 @@ CRILA bias: start-up, references and power-down current
 .param pd_start  = 30u
 .param en_start  = 50u
 
+* Band of ibn_ota that the design holds at every corner and crossing: 3.5 uA
+* at ss, -40 C, 1.62 V to 7.4 uA at ff, 105 C, 1.98 V, with margin.
+.param band_low  = 3.0u
+.param band_high = 8.5u
+.csparam band_low  = {band_low}
+.csparam band_high = {band_high}
+
 * supplies
 vsupply vdda 0 pwl(0 0 {ramp_end} {vdd})
 vload   vddl 0 pwl(0 0 {ramp_end} {vdd})
@@ -46,12 +53,34 @@ let ramp_done = 0.9 * 10u
 let en_start  = 50u
 
 * settled values
+* A failed meas keeps the sentinel, which lies outside the band.
+let iota_a = -1
+let iota_b = -1
+let igm_a  = -1
+let igm    = -1
 meas tran iota_a   find i(vmota) at=29.9u
 meas tran iota_b   find i(vmota) at=69.9u
+meas tran igm_a    find i(vmgm)  at=29.9u
 meas tran igm      find i(vmgm)  at=69.9u
 
+* every output within its band at the end of both windows
+let band_low_ua  = 1e6 * band_low
+let band_high_ua = 1e6 * band_high
+echo "band_low_ua = $&band_low_ua"
+echo "band_high_ua = $&band_high_ua"
+let least = min(min(iota_a, iota_b), min(igm_a, igm))
+let most  = max(max(iota_a, iota_b), max(igm_a, igm))
+if least < band_low or most > band_high
+  let least_ua = 1e6 * least
+  let most_ua = 1e6 * most
+  echo "error: bias current $&least_ua to $&most_ua uA, outside $&band_low_ua to $&band_high_ua uA"
+  quit 1
+end
+
 * The settling time is the last sample outside the 5 % band, so a run that is
-* already settled gives zero and no measure can fail.
+* already settled gives zero and no measure can fail. Zero from the supply
+* ramp is a real reading: the current is within 5 % of final by the time the
+* supply reaches 90 %, because the core runs long before then.
 * (a) supply ramp, counted from the supply reaching 90 %
 let error_a  = abs(i(vmota) - iota_a) / iota_a
 let outside  = (error_a gt 0.05) * (time ge ramp_done) * (time le 29.9u)
@@ -74,27 +103,29 @@ meas tran isupply    avg i(vsupply) from=26u to=29.9u
 let vcm_err_mv    = 1000 * (vcm_avg - 0.5 * vdd_avg)
 let vcm_in_err_mv = 1000 * (vcm_in_avg - 0.5 * vdd_avg)
 let supply_ua     = -1e6 * isupply
+let ibn_ota_ramp_ua = 1e6 * iota_a
 let ibn_ota_ua    = 1e6 * iota_b
 let ibn_gm_ua     = 1e6 * igm
 
 * power-down, averaged over the last 5 us of it
+* vcm_in is not judged here. The keeper runs on a few nA and needs 0.14 to
+* 0.36 ms after the supply ramp to start, longer than this run, so its level
+* in power-down is taken from the powerdown bench's operating point.
 meas tran ipd        avg i(vsupply) from=44.9u to=49.9u
-meas tran vcm_in_pd  avg v(vcm_in)  from=44.9u to=49.9u
 meas tran iota_pd    avg i(vmota)   from=44.9u to=49.9u
 let pd_current_na = -1e9 * ipd
-let keeper_err_mv = 1000 * (vcm_in_pd - 0.5 * vdd_avg)
 let ibn_pd_na     = 1e9 * iota_pd
 
 echo "bias_settle_us = $&bias_settle_us"
 echo "settle_ramp_us = $&settle_a_us"
 echo "settle_enable_us = $&settle_b_us"
+echo "ibn_ota_ramp_ua = $&ibn_ota_ramp_ua"
 echo "ibn_ota_ua = $&ibn_ota_ua"
 echo "ibn_gm_ua = $&ibn_gm_ua"
 echo "vcm_err_mv = $&vcm_err_mv"
 echo "vcm_in_err_mv = $&vcm_in_err_mv"
 echo "supply_ua = $&supply_ua"
 echo "pd_current_na = $&pd_current_na"
-echo "keeper_err_mv = $&keeper_err_mv"
 echo "ibn_pd_na = $&ibn_pd_na"
 .endc
 .end

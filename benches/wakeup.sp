@@ -1,15 +1,21 @@
-CRILA wake-up: ready and output common mode from three starts
+CRILA wake-up: ready and output common mode from five starts
 * ---------------------------------------------------------------------------
 * wakeup.sp   Ready time and common-mode error after pd falls
 * ---------------------------------------------------------------------------
-* The clock runs throughout. The three starts are the power-down operating
-* point, the off-chip filter capacitors discharged, and both pins 50 mV below
-* VDD/2. Bench switches set the last two before pd falls and then open.
+* The clock runs throughout. Starts 1 to 4 wake at 2 us from the power-down
+* operating point, with the off-chip filter capacitors discharged, and with
+* both pins 50 mV below and 50 mV above VDD/2. Bench switches set the last
+* three before pd falls and then open. Start 5 is the first power-up: every
+* supply and pin driver rises from 0 V in 10 us with every capacitor empty,
+* and pd stays high for the precharge time before it falls.
 
-.param t_wake = 2u
+.param t_wake       = 2u
+.param precharge    = 2
 .param clock_cycles = 60
-.csparam t_wake = {t_wake}
-.csparam supply = {vdd}
+.csparam t_wake       = {t_wake}
+.csparam clock_cycles = {clock_cycles}
+.csparam precharge    = {precharge}
+.csparam supply       = {vdd}
 .include benches/macro_pins.sp
 
 * pins coupled to a quiet 10 kOhm source
@@ -27,46 +33,96 @@ rbit0 code gain0 10k
 rbit1 code gain1 10k
 rbit2 code gain2 10k
 
-* start conditions, released at 1 us
+* start conditions
+* The filter capacitors are shorted only from 0.2 us to 1.8 us. Shorted from
+* the operating point on, they would also drag vcm_in and the pins down
+* through Rf, the ladders and the dump keeper, which is a different start.
 .model start_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
+.model discharge_switch sw(vt=0.5 vh=0.1 ron=0.1 roff=1e12)
 vdischarge discharge 0 pulse(0 0 1u 10n 10n 1 2)
-sfiltp filtp 0 discharge 0 start_switch
-sfiltn filtn 0 discharge 0 start_switch
-vpinlow    pinlow    0 pulse(0 0 1u 10n 10n 1 2)
+sfiltp filtp 0 discharge 0 discharge_switch
+sfiltn filtn 0 discharge 0 discharge_switch
+vpinset    pinset    0 pulse(0 0 1u 10n 10n 1 2)
 vpinlevel  pinlevel  0 {vdd/2 - 50m}
-spinp inp pinlevel pinlow 0 start_switch
-spinn inn pinlevel pinlow 0 start_switch
+spinp inp pinlevel pinset 0 start_switch
+spinn inn pinlevel pinset 0 start_switch
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(ready) v(pd) v(xdut.cm_en)
+save v(outp) v(outn) v(ready) v(pd) v(xdut.cm_en) v(inp) v(inn)
 set worst_ready = 0
 set worst_cm = 0
-foreach start 1 2 3
+let level = supply / 2
+foreach start 1 2 3 4 5
+
+  * start conditions
+  let wake_at = t_wake
   if $start = 2
-    alter @vdischarge[pulse] = [ 1 0 1u 10n 10n 1 2 ]
+    alter @vdischarge[pulse] = [ 0 1 0.2u 10n 10n 1.6u 1 ]
   end
   if $start = 3
     alter @vdischarge[pulse] = [ 0 0 1u 10n 10n 1 2 ]
-    alter @vpinlow[pulse] = [ 1 0 1u 10n 10n 1 2 ]
+    alter @vpinset[pulse] = [ 1 0 1u 10n 10n 1 2 ]
   end
-  tran 10n 43u 0 50n
-  let level = supply / 2
-  let window_end = t_wake + 40u
-  unlet pd_fall ready_rise cm_high cm_low
+  if $start = 4
+    let pin_high = supply / 2 + 50m
+    alter vpinlevel dc = $&pin_high
+  end
+  if $start = 5
+    alter @vpinset[pulse] = [ 0 0 1u 10n 10n 1 2 ]
+    let wake_at = precharge
+    alter @vdda_supply[pwl] = [ 0 0 10u $&supply ]
+    alter @vddd_supply[pwl] = [ 0 0 10u $&supply ]
+    alter @vbench[pwl] = [ 0 0 10u $&supply ]
+    alter @vcode[pwl] = [ 0 0 10u $&supply ]
+
+    * Times near 1 s lose their last digits as text, so every edge after the
+    * ramp is placed by its delay alone. pd and the clock sit high until the
+    * precharge time, and the clock's first rising edge comes 0.5 us after pd
+    * falls, as in the other starts.
+    alter @vpd_source[pulse] = [ $&supply 0 $&precharge 20n 20n 1 2 ]
+    alter @vclk_source[pulse] = [ $&supply 0 $&precharge 20n 20n 480n 1u $&clock_cycles ]
+    alter @vsquare[pulse] = [ 0 $&supply $&precharge 20n 20n 499.98u 1m ]
+  end
+
+  * Start 5 takes long steps while pd is high. The pd edge and the clock
+  * edges are breakpoints, so the steps are short again from wake-up on.
+  let stop_at = wake_at + 41u
+  if $start = 5
+    tran 10n $&stop_at 0 5m
+  else
+    tran 10n $&stop_at 0 50n
+  end
+
+  * ready time
+  let window_end = wake_at + 40u
+  unlet pd_fall ready_rise
+  let pd_fall = -1
   let ready_rise = -1
   meas tran pd_fall when v(pd)=$&level fall=1
-  meas tran ready_rise when v(ready)=$&level rise=1
+  if pd_fall < 0
+    echo "error: start $start: pd never falls"
+    quit 1
+  end
+  meas tran ready_rise when v(ready)=$&level rise=1 td=$&pd_fall
   if ready_rise < 0
     echo "error: start $start: ready never rises"
     quit 1
   end
-  * the macro must stay awake from just after ready's edge to the window's end
-  let awake_from = ready_rise + 0.1u
-  let ready_least = -1
-  let cm_en_least = -1
-  meas tran ready_least min v(ready) from=$&awake_from to=$&window_end
-  meas tran cm_en_least min v(xdut.cm_en) from=$&awake_from to=$&window_end
+
+  * Windows are taken on the time vector, since a time passed to meas as text
+  * keeps six digits, which is 10 us at the fifth start.
+  let awake_from = ready_rise + 1u
+  let awake = (time ge awake_from) * (time le window_end)
+  let settled = (time ge ready_rise) * (time le window_end)
+  if vecmax(awake) < 0.5
+    echo "error: start $start: no time point inside the window"
+    quit 1
+  end
+
+  * the macro must stay awake from 1 us after ready's edge to the window's end
+  let ready_least = vecmin(v(ready) + 1e9 * (1 - awake))
+  let cm_en_least = vecmin(v(xdut.cm_en) + 1e9 * (1 - awake))
   if ready_least < awake_level
     echo "error: start $start: ready low again inside the window"
     quit 1
@@ -75,15 +131,31 @@ foreach start 1 2 3
     echo "error: start $start: cm_en low inside the window"
     quit 1
   end
+
+  * output common mode from ready to the window's end
   let common_mode = (v(outp) + v(outn)) / 2 - supply / 2
-  meas tran cm_high max common_mode from=$&ready_rise to=$&window_end
-  meas tran cm_low min common_mode from=$&ready_rise to=$&window_end
+  let cm_high = vecmax(common_mode - 1e9 * (1 - settled))
+  let cm_low = vecmin(common_mode + 1e9 * (1 - settled))
   let ready_us = 1e6 * (ready_rise - pd_fall)
   let cm_mv = 1000 * abs(cm_high)
   if abs(cm_low) > abs(cm_high)
     let cm_mv = 1000 * abs(cm_low)
   end
   echo "start $start: ready_us $&ready_us cm_error_mv $&cm_mv"
+
+  * pins at wake-up after the first power-up
+  if $start = 5
+    let pins = (v(inp) + v(inn)) / 2 - supply / 2
+    let pins_at_wake = 1e9
+    meas tran pins_at_wake find pins at=$&pd_fall
+    if pins_at_wake > 1e8
+      echo "error: start 5: no pin level at wake-up"
+      quit 1
+    end
+    let precharge_pin_error_mv = 1000 * pins_at_wake
+    echo "precharge_pin_error_mv = $&precharge_pin_error_mv"
+  end
+
   let previous = $worst_ready
   if ready_us > previous
     set worst_ready = "$&ready_us"

@@ -34,7 +34,7 @@ xm2c vbp vbn nr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4
 + ad=4.64 as=4.64 pd=32.58 ps=32.58                                 $ unit
 xm2d vbp vbn nr vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4
 + ad=4.64 as=4.64 pd=32.58 ps=32.58                                 $ unit
-xrs nr vss vss sky130_fd_pr__res_high_po w=1 l=40                   $ 13 kOhm, sets 5 uA at tt
+xrs nr vss vss sky130_fd_pr__res_high_po w=1.41 l=56.86             $ 13.4 kOhm, sets 5 uA at tt
 * mirror
 xm3 vbn vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 + ad=4.64 as=4.64 pd=32.58 ps=32.58                                 $ LVT and wide, Vsg 0.81 V at ss
@@ -100,46 +100,226 @@ xin vin_bot bias_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 * ---------------------------------------------------------------------------
 * vcm_in keeper
 * ---------------------------------------------------------------------------
-* Each half is one long LVT PMOS diode, four devices in series, in a well of its
-* own, so the halves are alike and split the supply evenly at every corner. The
-* stack draws 3 nA at ss and 55 nA at ff.
-xku1 keep_up1 vcm_in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+* Two identical long PMOS diodes split the supply, so keep_mid sits at VDD/2 at
+* every corner, and a class-AB follower pair copies it onto vcm_in. Each
+* follower gate hangs one diode of its own kind off keep_mid, so the NMOS and
+* PMOS thresholds cancel. Both followers run in weak inversion and take up
+* tens of nA of leakage within tens of mV, while a lone diode pair of the
+* same current would move several times as far.
+* string, upper half
+xkh1 keep_high1 keep_mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ 12 in series, 18 nA at ff and 1.98 V
+xkh2 keep_high2 keep_mid keep_high1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ upper half
-xku2 keep_up2 vcm_in keep_up1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xkh3 keep_high3 keep_mid keep_high2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ upper half
-xku3 keep_up3 vcm_in keep_up2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xkh4 keep_high4 keep_mid keep_high3 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ upper half
-xku4 vcm_in vcm_in keep_up3 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xkh5 keep_high5 keep_mid keep_high4 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ upper half
-xkl1 keep_low1 vss vcm_in vcm_in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xkh6 keep_high6 keep_mid keep_high5 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ upper half
+xkh7 keep_high7 keep_mid keep_high6 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ upper half
+xkh8 keep_high8 keep_mid keep_high7 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ upper half
+xkh9 keep_high9 keep_mid keep_high8 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ upper half
+xkh10 keep_high10 keep_mid keep_high9 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ upper half
+xkh11 keep_high11 keep_mid keep_high10 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ upper half
+xkh12 keep_mid keep_mid keep_high11 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ upper half
+* string, lower half in a well of its own
+xkl1 keep_low1 vss keep_mid keep_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ matches the upper half
+xkl2 keep_low2 vss keep_low1 keep_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ lower half
-xkl2 keep_low2 vss keep_low1 vcm_in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xkl3 keep_low3 vss keep_low2 keep_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ lower half
-xkl3 keep_low3 vss keep_low2 vcm_in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xkl4 keep_low4 vss keep_low3 keep_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ lower half
-xkl4 vss vss keep_low3 vcm_in sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
+xkl5 keep_low5 vss keep_low4 keep_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ lower half
+xkl6 keep_low6 vss keep_low5 keep_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ lower half
+xkl7 keep_low7 vss keep_low6 keep_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ lower half
+xkl8 keep_low8 vss keep_low7 keep_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ lower half
+xkl9 keep_low9 vss keep_low8 keep_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ lower half
+xkl10 keep_low10 vss keep_low9 keep_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ lower half
+xkl11 keep_low11 vss keep_low10 keep_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ lower half
+xkl12 vss vss keep_low11 keep_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ lower half
+
+* follower gate bias
+xks1 keep_feed1 keep_mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ twice the length of a half, half its current
+xks2 keep_feed2 keep_mid keep_feed1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks3 keep_feed3 keep_mid keep_feed2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks4 keep_feed4 keep_mid keep_feed3 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks5 keep_feed5 keep_mid keep_feed4 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks6 keep_feed6 keep_mid keep_feed5 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks7 keep_feed7 keep_mid keep_feed6 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks8 keep_feed8 keep_mid keep_feed7 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks9 keep_feed9 keep_mid keep_feed8 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks10 keep_feed10 keep_mid keep_feed9 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks11 keep_feed11 keep_mid keep_feed10 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks12 keep_feed12 keep_mid keep_feed11 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks13 keep_feed13 keep_mid keep_feed12 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks14 keep_feed14 keep_mid keep_feed13 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks15 keep_feed15 keep_mid keep_feed14 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks16 keep_feed16 keep_mid keep_feed15 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks17 keep_feed17 keep_mid keep_feed16 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks18 keep_feed18 keep_mid keep_feed17 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks19 keep_feed19 keep_mid keep_feed18 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks20 keep_feed20 keep_mid keep_feed19 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks21 keep_feed21 keep_mid keep_feed20 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks22 keep_feed22 keep_mid keep_feed21 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks23 keep_feed23 keep_mid keep_feed22 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xks24 keep_up keep_mid keep_feed23 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ feed of keep_up
+xknd keep_up keep_up keep_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ reference for xknf, long against DIBL
+xkr1 keep_copy1 keep_mid vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ as xks
+xkr2 keep_copy2 keep_mid keep_copy1 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr3 keep_copy3 keep_mid keep_copy2 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr4 keep_copy4 keep_mid keep_copy3 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr5 keep_copy5 keep_mid keep_copy4 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr6 keep_copy6 keep_mid keep_copy5 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr7 keep_copy7 keep_mid keep_copy6 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr8 keep_copy8 keep_mid keep_copy7 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr9 keep_copy9 keep_mid keep_copy8 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr10 keep_copy10 keep_mid keep_copy9 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr11 keep_copy11 keep_mid keep_copy10 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr12 keep_copy12 keep_mid keep_copy11 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr13 keep_copy13 keep_mid keep_copy12 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr14 keep_copy14 keep_mid keep_copy13 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr15 keep_copy15 keep_mid keep_copy14 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr16 keep_copy16 keep_mid keep_copy15 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr17 keep_copy17 keep_mid keep_copy16 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr18 keep_copy18 keep_mid keep_copy17 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr19 keep_copy19 keep_mid keep_copy18 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr20 keep_copy20 keep_mid keep_copy19 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr21 keep_copy21 keep_mid keep_copy20 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr22 keep_copy22 keep_mid keep_copy21 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr23 keep_copy23 keep_mid keep_copy22 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkr24 keep_ref keep_mid keep_copy23 vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ copy for the sink
+xkrd keep_ref keep_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ long for matching at nA
+xkrs keep_down keep_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ matches xkrd
+xkpd keep_down keep_down keep_mid vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ reference for xkpf, body as xkpf
+
+* power-down switches
+* The followers run in power-down only. Awake, the divider drives vcm_in alone,
+* because a follower pair fighting it over a few mV left the awake operating
+* point failing gmin stepping.
+xkson keep_top bias_on vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                   $ carries the precharge current
+xksoff keep_bottom bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ as xkson
+
+* followers, four copies of each reference
+xknf1 keep_top keep_up vcm_in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ copy of xknd, pulls up
+xknf2 keep_top keep_up vcm_in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ as xknd
+xknf3 keep_top keep_up vcm_in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ as xknd
+xknf4 keep_top keep_up vcm_in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ as xknd
+xkpf1 keep_bottom keep_down vcm_in vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ copy of xkpd, pulls down
+xkpf2 keep_bottom keep_down vcm_in vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ as xkpd
+xkpf3 keep_bottom keep_down vcm_in vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ as xkpd
+xkpf4 keep_bottom keep_down vcm_in vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ as xkpd
+
+* n-well junctions
+* Areas assume the diffusions side by side, 1 um apart, with 1 um of well
+* around them. The lower half sits in a well of its own at keep_mid.
+xdwell_mid vss keep_mid sky130_fd_pr__model__parasitic__diode_pd2nw
++ area=407.3 perim=81.2                                             $ 12 units of the lower half
+xdwell_top vss vdda sky130_fd_pr__model__parasitic__diode_pd2nw
++ area=2097 perim=201.4                                             $ 60 units, xkpd and the four xkpf
 
 * ---------------------------------------------------------------------------
 * Wire loads
 * ---------------------------------------------------------------------------
-cw_bias_en_b bias_en_b vss 10f
-cw_bias_on   bias_on   vss 10f
-cw_vbn       vbn       vss 20f
-cw_vbp       vbp       vss 10f
-cw_nr        nr        vss 5f
-cw_st        st        vss 5f
-cw_st_a      st_a      vss 5f
-cw_vcm_top   vcm_top   vss 5f
-cw_vcm_a     vcm_a     vss 5f
-cw_vcm_b     vcm_b     vss 5f
-cw_vcm_bot   vcm_bot   vss 5f
-cw_vin_top   vin_top   vss 5f
-cw_vin_bot   vin_bot   vss 5f
-cw_keep_up1  keep_up1  vss 5f
-cw_keep_up2  keep_up2  vss 5f
-cw_keep_up3  keep_up3  vss 5f
-cw_keep_low1 keep_low1 vss 5f
-cw_keep_low2 keep_low2 vss 5f
-cw_keep_low3 keep_low3 vss 5f
+cw_bias_en_b   bias_en_b   vss 10f
+cw_bias_on     bias_on     vss 10f
+cw_vbn         vbn         vss 20f
+cw_vbp         vbp         vss 10f
+cw_nr          nr          vss 5f
+cw_st          st          vss 5f
+cw_st_a        st_a        vss 5f
+cw_vcm_top     vcm_top     vss 5f
+cw_vcm_a       vcm_a       vss 5f
+cw_vcm_b       vcm_b       vss 5f
+cw_vcm_bot     vcm_bot     vss 5f
+cw_vin_top     vin_top     vss 5f
+cw_vin_bot     vin_bot     vss 5f
+* The series units of the keeper share their diffusions, so the nodes between
+* them carry no wire load.
+cw_keep_mid    keep_mid    vss 5f
+cw_keep_up     keep_up     vss 5f
+cw_keep_down   keep_down   vss 5f
+cw_keep_ref    keep_ref    vss 5f
+cw_keep_top    keep_top    vss 5f
+cw_keep_bottom keep_bottom vss 5f
 .ends crila_bias

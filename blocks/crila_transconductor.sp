@@ -2,9 +2,9 @@
 * crila_transconductor.sp   gm-boosted source-degenerated transconductor
 * ---------------------------------------------------------------------------
 * Each side is a flipped-voltage follower. M1 and its replicas (M5, the shift
-* follower) sit in their own p-wells over deep n-well with the body tied to
-* the source, because a grounded body makes the source follow the pin with a
-* gain of 1/n and costs about 20 % of gm.
+* follower) sit in their own p-wells over deep n-well with the body and the
+* deep n-well tied to the source, because a grounded body makes the source
+* follow the pin with a gain of 1/n and costs about 20 % of gm.
 
 * ---------------------------------------------------------------------------
 * Bias and power-down
@@ -58,6 +58,13 @@ xoffn vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * input bias
 xrb pin vcm_in vss sky130_fd_pr__res_high_po w=0.35 l=1030   $ 1 MOhm, carries no DC
 
+* precharge
+* In power-down the pin is tied straight to vcm_in, so the keeper charges an
+* empty coupling capacitor without the 0.1 s time constant of Rb. The switch is
+* off whenever the block is enabled.
+xpre pin en_b vcm_in vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ LVT, still on at VDD/2 at ss; 10 kOhm against 100 nF
+
 * follower M1
 xm1a mid pin source source sky130_fd_pr__nfet_01v8_lvt w=16 l=3
 + ad=4.64 as=4.64 pd=32.58 ps=32.58                  $ 4 x 48 um2 for 0.56 mV sigma across the pair
@@ -105,7 +112,12 @@ xmpd drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=10
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * boost loop compensation
-xcc drain vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45   $ about 4 pF, dominant pole
+* Three units inside the kit's 30 um MIM limit give the 4.08 pF of one 45 um
+* square. The bottom plates are on vss, so their capacitance to the substrate
+* needs no wire load.
+xcca drain vss sky130_fd_pr__cap_mim_m3_1 w=25.92 l=25.92   $ 1.36 pF unit, dominant pole
+xccb drain vss sky130_fd_pr__cap_mim_m3_1 w=25.92 l=25.92
+xccc drain vss sky130_fd_pr__cap_mim_m3_1 w=25.92 l=25.92
 
 * level shift M3
 xm3 vdda sense gate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
@@ -161,14 +173,21 @@ xmdcc hold vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20.38 l=10
 xmdcd hold vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20.38 l=10
 + ad=5.9102 as=5.9102 pd=41.34 ps=41.34
 
+* power-down cut of the DC source
+* The LVT DC source leaks about 9 nA a side at ff, 105 C with its gate at
+* vdda, and the leakage would reach vcm_in through the mixer, the ladders and
+* the dump. A regular-Vt switch in series stops it.
+xmcut hold_cut en_b hold vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5
++ ad=11.6 as=11.6 pd=80.58 ps=80.58                  $ long against leakage, wide for a 10 mV drop at ss
+
 * DC source cascode
-xm6a out vcp hold vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
+xm6a out vcp hold_cut vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
 + ad=4.64 as=4.64 pd=32.58 ps=32.58                  $ wide and short for swing up to VDD/2 + 0.3 V
-xm6b out vcp hold vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
+xm6b out vcp hold_cut vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
 + ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm6c out vcp hold vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
+xm6c out vcp hold_cut vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
 + ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm6d out vcp hold vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
+xm6d out vcp hold_cut vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
 + ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * power-down clamps
@@ -177,16 +196,31 @@ xoffd drain en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xoffg gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                  $ holds M2 and its copy off
 
+* deep n-well junctions
+* Each deep n-well is tied to the p-well it holds, so only the deep n-well
+* to substrate junction remains. With the deep n-well at vdda the p-well
+* junction would need the kit's pw2dn model, whose few pOhm of series
+* resistance make the matrix singular at a p-well node that is not driven
+* stiffly. Each deep n-well spans the diffusion, 1 um of p-well and 1.5 um of
+* n-well ring on every side.
+xddn_source  vss source  sky130_fd_pr__model__parasitic__diode_ps2dn
++ area=387.5 perim=78.9                               $ under the four 16/3 fingers of M1
+xddn_cascode vss cascode sky130_fd_pr__model__parasitic__diode_ps2dn
++ area=387.5 perim=78.9                               $ under the four 16/3 fingers of M5
+xddn_shift   vss shift   sky130_fd_pr__model__parasitic__diode_ps2dn
++ area=180.2 perim=59.2                               $ under the one 16/3 finger of xmr
+
 * wire loads
-cw_gate    gate    vss 10f
-cw_mid     mid     vss 5f
-cw_vcas    vcas    vss 5f
-cw_lift    lift    vss 5f
-cw_shift   shift   vss 5f
-cw_cascode cascode vss 5f
-cw_hold    hold    vss 5f
-cw_source  source  vss 10f
-cw_drain   drain   vss 10f
+cw_gate     gate     vss 10f
+cw_mid      mid      vss 5f
+cw_vcas     vcas     vss 5f
+cw_lift     lift     vss 5f
+cw_shift    shift    vss 5f
+cw_cascode  cascode  vss 5f
+cw_hold     hold     vss 5f
+cw_hold_cut hold_cut vss 5f
+cw_source   source   vss 10f
+cw_drain    drain    vss 10f
 .ends crila_transconductor_half
 
 * ---------------------------------------------------------------------------

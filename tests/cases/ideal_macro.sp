@@ -10,6 +10,7 @@
 .param phase_rc        = 0
 .param signal_scale    = 1
 .param pin_load        = 1e12
+.param vcm_in_offset   = 0
 .param mute_early      = 0
 .param mute_late       = 0
 .param mute_switch     = 12m
@@ -18,8 +19,8 @@
 .param ready_tau       = 14.427u
 .param ready_pin_slope = 0
 .param ready_never     = 0
-.param sleep_at        = 1
-.param cm_sleep_at     = 1
+.param sleep_at        = 1k
+.param cm_sleep_at     = 1k
 .param analog_current  = 100u
 .param digital_current = 1u
 .param ladder_error1   = 0
@@ -37,6 +38,8 @@
 .param boost_dc        = 300
 .param boost_p1        = 10k
 .param boost_p2        = 5meg
+.param bias_scale      = 1
+.param bias_tau        = 0
 .param mixer_swap      = 0
 
 * ---------------------------------------------------------------------------
@@ -47,12 +50,12 @@
 
 .subckt crila vdda vddd vss inp inn ref gain2 gain1 gain0 pd clk outp outn ready
 
-* input bias
-bmid   mid vss v = v(vdda, vss) / 2
-rbiasp inp mid 1meg
-rbiasn inn mid 1meg
-rloadp inp mid {pin_load}
-rloadn inn mid {pin_load}
+* input bias, held vcm_in_offset away from VDD/2
+bvcm_in vcm_in vss v = v(vdda, vss) / 2 + vcm_in_offset
+rbiasp  inp vcm_in 1meg
+rbiasn  inn vcm_in 1meg
+rloadp  inp vcm_in {pin_load}
+rloadn  inn vcm_in {pin_load}
 
 * code
 bcode code vss v = (v(gain2, vss) > v(vdda, vss) / 2 ? 4 : 0)
@@ -73,15 +76,15 @@ bcm  cm vss v = v(vdda, vss) / 2 + cm_offset
 boutp outp vss v = v(cm) + v(demod) / 2
 boutn outn vss v = v(cm) - v(demod) / 2
 
-* ready after a delay of ready_tau ln 2 from pd falling, never with
-* ready_never set, and low again from sleep_at; the internal enable cm_en
-* rises at a third of the ramp and falls again at cm_sleep_at
+* ready after a delay of ready_tau ln 2 from pd falling, never while pd is
+* high or with ready_never set, and low again from sleep_at; the internal
+* enable cm_en rises at a third of the ramp and falls again at cm_sleep_at
 bawake awake vss v = v(pd, vss) < v(vddd, vss) / 2 ? 1 : 0
 rramp  awake ramp {ready_tau / 1n}
 cramp  ramp vss 1n
 bready ready vss v = v(ramp) > 0.5 + ready_pin_slope
 + * ((v(inp, vss) + v(inn, vss)) / 2 - v(vdda, vss) / 2)
-+ && ready_never < 0.5 && time < sleep_at ? v(vddd, vss) : 0
++ && v(awake) > 0.5 && ready_never < 0.5 && time < sleep_at ? v(vddd, vss) : 0
 bcm_en cm_en vss v = v(ramp) > 0.3 && time < cm_sleep_at ? v(vddd, vss) : 0
 
 * supply currents
@@ -165,11 +168,17 @@ rop outp_i vss 1meg
 ron outn_i vss 1meg
 .ends crila_mixer
 
+* Each current output sinks like a conductance of bias_scale / 100 kOhm. With
+* bias_tau set, the sinks follow bias_en through an RC of bias_tau.
+
 .subckt crila_bias vdda vss bias_en vcm vcm_in ibn_gm ibn_ota
 bvcm   vcm    vss v = v(vdda, vss) / 2
 bvcmin vcm_in vss v = v(vdda, vss) / 2
-rgm  ibn_gm  vss 100k
-rota ibn_ota vss 100k
+bon    on     vss v = bias_tau > 0 && v(bias_en, vss) < v(vdda, vss) / 2 ? 0 : 1
+ron    on     lag 1k
+clag   lag    vss {bias_tau / 1k + 1e-18}
+bgm    ibn_gm  vss i = bias_scale * v(lag, vss) * v(ibn_gm, vss) / 100k
+bota   ibn_ota vss i = bias_scale * v(lag, vss) * v(ibn_ota, vss) / 100k
 .ends crila_bias
 
 .subckt crila_transconductor vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i

@@ -1,0 +1,8 @@
+* ---------------------------------------------------------------------------
+* startup_bias_high.case.sp   A bias above the band gives no figure
+* ---------------------------------------------------------------------------
+* Each output draws 9 uA, above the 8.5 uA top of the band.
+* bench: startup
+* expect: no bias_settle_us
+* expect: no ibn_ota_ua
+.param bias_scale = 1

@@ -1,0 +1,9 @@
+* ---------------------------------------------------------------------------
+* startup_dead_bias.case.sp   A bias that never starts gives no figure
+* ---------------------------------------------------------------------------
+* The outputs stay at zero, which settles at once against its own final
+* value but lies below the band.
+* bench: startup
+* expect: no bias_settle_us
+* expect: no ibn_ota_ua
+.param bias_scale = 0
