@@ -12,7 +12,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer function test signoff check crossings clean
+.PHONY: all sequencer layout function test signoff check crossings clean
 .DELETE_ON_ERROR:
 
 all: sequencer
@@ -27,6 +27,17 @@ $(BUILD)/sequencer/crila_sequencer_cosim.so: $(SEQUENCER_RTL)
 	cd $(BUILD)/sequencer && $(NGSPICE) vlnggen $(abspath $(SEQUENCER_RTL)) > vlnggen.log 2>&1 \
 	  || { tail -20 vlnggen.log; exit 1; }
 	@test -f $@ || { tail -20 $(BUILD)/sequencer/vlnggen.log; echo "error: vlnggen made no $@"; exit 1; }
+
+# Core layout: the kit's generated devices placed and wired by one Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/crila_core.gds
+
+$(BUILD)/layout/crila_core.gds: scripts/draw_core.tcl
+	rm -f $@ && mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/draw_core.tcl < /dev/null > $(BUILD)/layout/draw_core.log 2>&1
+	@grep -q "^crila_core:" $(BUILD)/layout/draw_core.log && test -f $@ \
+	  || { grep -i "error" $(BUILD)/layout/draw_core.log | tail -5; echo "error: magic drew no $@"; exit 1; }
 
 # Main job: the whole macro woken by its sequencer, sensor bench, code 7
 function: sequencer
@@ -43,7 +54,7 @@ crossings: sequencer
 	bash scripts/crossings.sh
 
 # Whole sign-off of each configuration; signoff exits 1 on FAIL, 2 on ERROR
-signoff: sequencer
+signoff: sequencer layout
 	@test -n "$(CONFIGS)" || { echo "error: no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \

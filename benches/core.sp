@@ -49,6 +49,10 @@ cpadn outn 0 10p
 xcore vdda 0 ref inp_i inn_i outp outn outp outn gain2 gain1 gain0
 + vcm vcm_in ibn_ota bias_en cm_en crila_core
 
+* The extraction at ff otherwise finds its operating point only through the
+* transient fallback. Port nets only, so the guesses hold for both netlists.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp_i)={vdd/2} v(inn_i)={vdd/2}
+
 .control
 set num_threads=1
 save v(outp) v(outn)
