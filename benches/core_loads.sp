@@ -33,16 +33,18 @@ xloads_divn 0 xdut.xcore.mixn xdut.xcore.xdivn.n1 xdut.xcore.xdivn.n0
 + xdut.xcore.xdivn.b0_n crila_divider_loads
 
 * OTA
-xloads_ota 0 xdut.xcore.xota.bias_en_b xdut.xcore.xota.preset
-+ xdut.xcore.xota.nbias xdut.xcore.xota.vbp2 xdut.xcore.xota.vbn2
-+ xdut.xcore.xota.vbpc xdut.xcore.xota.bpc1 xdut.xcore.xota.bpc2
-+ xdut.xcore.xota.vbnc xdut.xcore.xota.bnc1 xdut.xcore.xota.tail
-+ xdut.xcore.xota.foldp xdut.xcore.xota.foldn xdut.xcore.xota.stagep
-+ xdut.xcore.xota.stagen xdut.xcore.xota.sinkp xdut.xcore.xota.sinkn
-+ xdut.xcore.xota.zp1 xdut.xcore.xota.zn1 xdut.xcore.xota.zp2
-+ xdut.xcore.xota.zn2 xdut.xcore.xota.zp3 xdut.xcore.xota.zn3
-+ xdut.xcore.xota.zp xdut.xcore.xota.zn xdut.xcore.xota.rsp1
-+ xdut.xcore.xota.rsn1 xdut.xcore.xota.vcms xdut.xcore.xota.tailcm
-+ xdut.xcore.xota.cma xdut.xcore.xota.cmb xdut.xcore.xota.tailsw
-+ xdut.xcore.xota.dcm xdut.xcore.xota.pcm xdut.xcore.xota.vctrl
-+ xdut.xcore.xota.rcm1 xdut.xcore.xota.vccm crila_ota_loads
+xloads_ota 0 outp outn outp outn xdut.xcore.xota.bias_en_b
++ xdut.xcore.xota.preset xdut.xcore.xota.nbias xdut.xcore.xota.vbp2
++ xdut.xcore.xota.vbn2 xdut.xcore.xota.vbpc xdut.xcore.xota.bpc1
++ xdut.xcore.xota.bpc2 xdut.xcore.xota.vbnc xdut.xcore.xota.bnc1
++ xdut.xcore.xota.tail xdut.xcore.xota.foldp xdut.xcore.xota.foldn
++ xdut.xcore.xota.stagep xdut.xcore.xota.stagen xdut.xcore.xota.sinkp
++ xdut.xcore.xota.sinkn xdut.xcore.xota.zp1 xdut.xcore.xota.zn1
++ xdut.xcore.xota.zp2 xdut.xcore.xota.zn2 xdut.xcore.xota.zp3
++ xdut.xcore.xota.zn3 xdut.xcore.xota.zp4 xdut.xcore.xota.zn4
++ xdut.xcore.xota.zp5 xdut.xcore.xota.zn5 xdut.xcore.xota.zp xdut.xcore.xota.zn
++ xdut.xcore.xota.rsp1 xdut.xcore.xota.rsn1 xdut.xcore.xota.vcms
++ xdut.xcore.xota.tailcm xdut.xcore.xota.cma xdut.xcore.xota.cmb
++ xdut.xcore.xota.tailsw xdut.xcore.xota.dcm xdut.xcore.xota.pcm
++ xdut.xcore.xota.vctrl xdut.xcore.xota.rcm1 xdut.xcore.xota.vccm
++ crila_ota_loads

@@ -114,16 +114,17 @@ xloads_divn 0 xcore.mixn xcore.xdivn.n1 xcore.xdivn.n0 xcore.xdivn.t0
 + xcore.xdivn.b0 xcore.xdivn.b0_n crila_divider_loads
 
 * OTA
-xloads_ota 0 xcore.xota.bias_en_b xcore.xota.preset xcore.xota.nbias
-+ xcore.xota.vbp2 xcore.xota.vbn2 xcore.xota.vbpc xcore.xota.bpc1
-+ xcore.xota.bpc2 xcore.xota.vbnc xcore.xota.bnc1 xcore.xota.tail
-+ xcore.xota.foldp xcore.xota.foldn xcore.xota.stagep xcore.xota.stagen
-+ xcore.xota.sinkp xcore.xota.sinkn xcore.xota.zp1 xcore.xota.zn1
-+ xcore.xota.zp2 xcore.xota.zn2 xcore.xota.zp3 xcore.xota.zn3 xcore.xota.zp
+xloads_ota 0 drvp drvn outp outn xcore.xota.bias_en_b xcore.xota.preset
++ xcore.xota.nbias xcore.xota.vbp2 xcore.xota.vbn2 xcore.xota.vbpc
++ xcore.xota.bpc1 xcore.xota.bpc2 xcore.xota.vbnc xcore.xota.bnc1
++ xcore.xota.tail xcore.xota.foldp xcore.xota.foldn xcore.xota.stagep
++ xcore.xota.stagen xcore.xota.sinkp xcore.xota.sinkn xcore.xota.zp1
++ xcore.xota.zn1 xcore.xota.zp2 xcore.xota.zn2 xcore.xota.zp3 xcore.xota.zn3
++ xcore.xota.zp4 xcore.xota.zn4 xcore.xota.zp5 xcore.xota.zn5 xcore.xota.zp
 + xcore.xota.zn xcore.xota.rsp1 xcore.xota.rsn1 xcore.xota.vcms
 + xcore.xota.tailcm xcore.xota.cma xcore.xota.cmb xcore.xota.tailsw
-+ xcore.xota.dcm xcore.xota.pcm xcore.xota.vctrl xcore.xota.rcm1
-+ xcore.xota.vccm crila_ota_loads
++ xcore.xota.dcm xcore.xota.pcm xcore.xota.vctrl xcore.xota.rcm1 xcore.xota.vccm
++ crila_ota_loads
 
 * ---------------------------------------------------------------------------
 * Transconductor boost loop
@@ -182,7 +183,10 @@ let bi1 = {$run_boost_v}.bi1
 let boost_t = -1 / (1 - 1 / (2 * (bi1 * bv2 - bv1 * bi2) + bv1 + bi2))
 let boost_db = db(boost_t)
 let boost_phase = 180 / pi * cph(boost_t)
-let boost_phase = boost_phase - 360 * floor((boost_phase[0] + 180) / 360)
+* The lowest frequency's phase is placed in [-270, 90) deg, since a loop with
+* two integrators starts at -180 deg and may land on either side of it. The
+* margin is then wrapped into (-180, 180].
+let boost_phase = boost_phase - 360 * floor((boost_phase[0] + 270) / 360)
 let boost_dc_db = boost_db[0]
 let boost_fu = -1
 meas ac boost_fu when boost_db=0 cross=last
@@ -192,6 +196,7 @@ if boost_fu lt 0
 else
   meas ac boost_pu find boost_phase at=$&boost_fu
   let boost_margin = 180 + boost_pu
+  let boost_margin = boost_margin - 360 * ceil((boost_margin - 180) / 360)
   let boost_mhz = boost_fu / 1e6
   echo "boost_phase_margin_deg = $&boost_margin"
   echo "boost_unity_mhz = $&boost_mhz"
@@ -260,8 +265,8 @@ foreach code 0 1 2 3 4 5 6 7
   let cm_db = db(cm_t)
   let dm_phase = 180 / pi * cph(dm_t)
   let cm_phase = 180 / pi * cph(cm_t)
-  let dm_phase = dm_phase - 360 * floor((dm_phase[0] + 180) / 360)
-  let cm_phase = cm_phase - 360 * floor((cm_phase[0] + 180) / 360)
+  let dm_phase = dm_phase - 360 * floor((dm_phase[0] + 270) / 360)
+  let cm_phase = cm_phase - 360 * floor((cm_phase[0] + 270) / 360)
   let dm_dc_db = dm_db[0]
   let cm_dc_db = cm_db[0]
   let dm_fu = -1
@@ -274,6 +279,7 @@ foreach code 0 1 2 3 4 5 6 7
   else
     meas ac dm_pu find dm_phase at=$&dm_fu
     let dm_margin = 180 + dm_pu
+    let dm_margin = dm_margin - 360 * ceil((dm_margin - 180) / 360)
     let dm_khz = dm_fu / 1e3
     echo "dm_phase_margin_code{$code}_deg = $&dm_margin"
     echo "dm_unity_code{$code}_khz = $&dm_khz"
@@ -290,6 +296,7 @@ foreach code 0 1 2 3 4 5 6 7
   else
     meas ac cm_pu find cm_phase at=$&cm_fu
     let cm_margin = 180 + cm_pu
+    let cm_margin = cm_margin - 360 * ceil((cm_margin - 180) / 360)
     let cm_khz = cm_fu / 1e3
     echo "cm_phase_margin_code{$code}_deg = $&cm_margin"
     echo "cm_unity_code{$code}_khz = $&cm_khz"

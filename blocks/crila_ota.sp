@@ -1,13 +1,6 @@
 * ---------------------------------------------------------------------------
 * crila_ota.sp   Two-stage folded-cascode OTA with CMFB
 * ---------------------------------------------------------------------------
-* Preset (bias_en high, cm_en low) holds both loops open. The cascodes are
-* cut off and the first-stage outputs are tied to vbn2, the gate of a replica
-* of one output stage, so each output stage carries about its 30 uA and the
-* outputs stay within a few hundred mV of mid-rail. The CMFB control node
-* vctrl is held at nbias, where the sinks carry their nominal current, the
-* error amplifier idles and its compensation capacitor is shorted. Raising cm_en
-* releases all of them at once.
 
 .subckt crila_ota vdda vss inp inn outp outn senp senn vcm ibn_ota bias_en cm_en
 
@@ -57,8 +50,8 @@ xmrep_n  vbn2    vbn2    vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5
 * every corner, and the diode copies the cascode's Vsg below it.
 xrbpc1   vdda    bpc1    vss  sky130_fd_pr__res_high_po w=0.69 l=215
 xrbpc2   bpc1    bpc2    vss  sky130_fd_pr__res_high_po w=0.69 l=215   $ 200 kOhm at 2.5 uA
-xmbpc_p  bpc2    vbpc    vbpc vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58                  $ cascode current density
+xmbpc_p  bpc2    vbpc    vbpc vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2
++ ad=4.64 as=4.64 pd=32.58 ps=32.58                  $ cascode current density
 xmbpc_n  vbpc    nbias   vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -105,14 +98,14 @@ xmtail6  tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, two halves a side for a common centroid
-xmin1a   foldp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4
-+ ad=9.28 as=9.28 pd=64.58 ps=64.58                  $ 128 um2 a half, 0.48 mV sigma for the pair
-xmin1b   foldp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4
-+ ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmin2a   foldn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4
-+ ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmin2b   foldn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4
-+ ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmin1a   foldp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=4
++ ad=27.84 as=27.84 pd=192.58 ps=192.58              $ 384 um2 a half, 0.28 mV sigma for the pair
+xmin1b   foldp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=4
++ ad=27.84 as=27.84 pd=192.58 ps=192.58
+xmin2a   foldn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=4
++ ad=27.84 as=27.84 pd=192.58 ps=192.58
+xmin2b   foldn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=96 l=4
++ ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * folding sources, 10 uA a side
 xmfp1    foldp ibn_ota vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=20
@@ -133,10 +126,10 @@ xmfn4    foldn ibn_ota vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=20
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cascodes, 2.5 uA a side
-xmcpp    stagep vbpc foldp vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmcpn    stagen vbpc foldn vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcpp    stagep vbpc foldp vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58                  $ 16 um2, 0.07 mV of offset through the folding nodes
+xmcpn    stagen vbpc foldn vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmcnp    stagep vbnc sinkp vss  sky130_fd_pr__nfet_01v8 w=16 l=1
 + ad=4.64 as=4.64 pd=32.58 ps=32.58                  $ wide so the sinks can take 20 uA when the input pair is off
 xmcnn    stagen vbnc sinkn vss  sky130_fd_pr__nfet_01v8 w=16 l=1
@@ -147,7 +140,7 @@ xmcnn    stagen vbnc sinkn vss  sky130_fd_pr__nfet_01v8 w=16 l=1
 * folding sources push in. This keeps the outputs from latching low when the
 * inputs fall far enough to turn the input pair off.
 xmsinkp  sinkp vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ one unit at nbias, 0.3 mV of offset; small for a fast control node
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ one unit at nbias, 0.23 mV of offset; small for a fast control node
 xmsinkn  sinkn vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -156,12 +149,15 @@ xmsinkn  sinkn vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4
 * ---------------------------------------------------------------------------
 
 * sense, mean of the pins
+* The capacitors' bottom plates sit on the pins, which the output stage drives.
 xrsp1    senp  rsp1 vss sky130_fd_pr__res_high_po w=0.69 l=215
 xrsp2    rsp1  vcms vss sky130_fd_pr__res_high_po w=0.69 l=215   $ 200 kOhm a side
 xrsn1    senn  rsn1 vss sky130_fd_pr__res_high_po w=0.69 l=215
 xrsn2    rsn1  vcms vss sky130_fd_pr__res_high_po w=0.69 l=215
-xcsp     senp  vcms sky130_fd_pr__cap_mim_m3_1 w=27 l=27     $ 1.5 pF, bypasses the pair's gate capacitance
-xcsn     senn  vcms sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcsp1    vcms  senp sky130_fd_pr__cap_mim_m3_1 w=27 l=27     $ 1.5 pF unit, two a side bypass the pair's gate capacitance
+xcsp2    vcms  senp sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcsn1    vcms  senn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcsn2    vcms  senn sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * error amplifier
 * The cascodes give both halves of the pair the same drain voltage, whatever
@@ -178,10 +174,10 @@ xmcca    vctrl vcm   cma    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58                  $ weak inversion, holds both pair drains 0.2 V above the tail
 xmccb    dcm   vcm   cmb    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcmd    dcm   dcm   pcm  vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ weak so dcm sits near the sinks' gate, short enough for a 5 MHz mirror pole
-xmcmm    vctrl dcm   pcm  vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=8
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcmd    dcm   dcm   pcm  vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4
++ ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ weak so dcm sits near the sinks' gate, short for a mirror pole near 20 MHz
+xmcmm    vctrl dcm   pcm  vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmcmt    tailcm nbias tailsw vss sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ 1.25 uA
 xmcmen   tailsw cm_en vss    vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
@@ -191,17 +187,31 @@ xmcmen   tailsw cm_en vss    vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 * The error amplifier and the Miller capacitors make two integrators in the
 * common-mode loop, so rcm sets the loop gain above the zero. The capacitor
 * returns to a copy of nbias rather than to vss and is shorted in preset, so
-* it starts with no charge and the loop closes without a slow tail.
+* it starts with no charge and the loop closes without a slow tail. The
+* array's bottom plate sits on vccm, which the diode holds.
 xmccm_p  vccm  ibn_ota vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=20
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmccm_n  vccm  vccm    vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ NMOS unit, sits at nbias
-xrcm     vctrl rcm1 vss sky130_fd_pr__res_high_po w=0.69 l=213   $ 100 kOhm, 550 kHz common-mode crossing
-xccm     rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=77 l=77         $ 12 pF, zero near 130 kHz
+xrcm     vctrl rcm1 vss sky130_fd_pr__res_high_po w=0.69 l=213   $ 100 kOhm, 600 kHz common-mode crossing
+xccm1    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24       $ 1.15 pF unit, nine make 10.4 pF, zero near 150 kHz
+xccm2    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xccm3    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xccm4    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xccm5    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xccm6    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xccm7    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xccm8    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xccm9    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * preset switches
-* Both cascodes are cut off, so the stage nodes sit exactly at vbn2 whatever
-* the first-stage currents are.
+* Preset (bias_en high, cm_en low) holds both loops open. The cascodes are
+* cut off and the first-stage outputs are tied to vbn2, the gate of a replica
+* of one output stage, so each output stage carries about its 30 uA and the
+* outputs stay within a few hundred mV of mid-rail whatever the first-stage
+* currents are. vctrl is held at nbias, where the sinks carry their nominal
+* current, the error amplifier idles and its compensation capacitor is
+* shorted. Raising cm_en releases all of them at once.
 xmpre_bpc vbpc  cm_en  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpre_bnc vbnc  preset vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -228,16 +238,26 @@ xmloadp  outp vbp2   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=2
 xmloadn  outn vbp2   vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=2
 + ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* compensation
-xrzp1    stagep zp1 vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-xrzp2    zp1    zp2 vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-xrzp3    zp2    zp3 vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-xrzp4    zp3    zp  vss sky130_fd_pr__res_high_po w=1.41 l=7.47   $ 8 kOhm, zero below the output pole
-xrzn1    stagen zn1 vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-xrzn2    zn1    zn2 vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-xrzn3    zn2    zn3 vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-xrzn4    zn3    zn  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-xccp     zp outp sky130_fd_pr__cap_mim_m3_1 w=55 l=55     $ Miller, 6 pF
-xccn     zn outn sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+* compensation, bottom plates on the outputs
+xrzp1    stagep zp1  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzp2    zp1    zp2  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzp3    zp2    zp3  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzp4    zp3    zp4  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzp5    zp4    zp5  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzp6    zp5    zp   vss sky130_fd_pr__res_high_po w=1.41 l=7.47   $ 12 kOhm, zero near 2.7 MHz, well below the output pole
+xrzn1    stagen zn1  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzn2    zn1    zn2  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzn3    zn2    zn3  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzn4    zn3    zn4  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzn5    zn4    zn5  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzn6    zn5    zn   vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xccp1    zp outp sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5   $ 1.5 pF unit, four make the 6 pF Miller capacitor
+xccp2    zp outp sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+xccp3    zp outp sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+xccp4    zp outp sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+xccn1    zn outn sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+xccn2    zn outn sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+xccn3    zn outn sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
+xccn4    zn outn sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 
 .ends crila_ota

@@ -1,13 +1,15 @@
 * ---------------------------------------------------------------------------
-* crila_ota.sp   Wire loads of the OTA's schematic
+* crila_ota.sp   Wire loads and MIM bottom plates of the OTA
 * ---------------------------------------------------------------------------
 * Instanced beside the schematic only, on its nets by their flattened names.
 * An extracted layout brings its own.
 
-.subckt crila_ota_loads vss bias_en_b preset nbias vbp2 vbn2 vbpc bpc1 bpc2
-+ vbnc bnc1 tail foldp foldn stagep stagen sinkp sinkn zp1 zn1 zp2 zn2 zp3 zn3
-+ zp zn rsp1 rsn1 vcms tailcm cma cmb tailsw dcm pcm vctrl rcm1 vccm
+.subckt crila_ota_loads vss outp outn senp senn bias_en_b preset nbias vbp2
++ vbn2 vbpc bpc1 bpc2 vbnc bnc1 tail foldp foldn stagep stagen sinkp sinkn zp1
++ zn1 zp2 zn2 zp3 zn3 zp4 zn4 zp5 zn5 zp zn rsp1 rsn1 vcms tailcm cma cmb
++ tailsw dcm pcm vctrl rcm1 vccm
 
+* wires
 cw_bias_en_b bias_en_b vss 10f
 cw_preset    preset    vss 10f
 cw_nbias     nbias     vss 20f
@@ -31,6 +33,10 @@ cw_zp2       zp2       vss 5f
 cw_zn2       zn2       vss 5f
 cw_zp3       zp3       vss 5f
 cw_zn3       zn3       vss 5f
+cw_zp4       zp4       vss 5f
+cw_zn4       zn4       vss 5f
+cw_zp5       zp5       vss 5f
+cw_zn5       zn5       vss 5f
 cw_zp        zp        vss 5f
 cw_zn        zn        vss 5f
 cw_rsp1      rsp1      vss 5f
@@ -45,4 +51,13 @@ cw_pcm       pcm       vss 5f
 cw_vctrl     vctrl     vss 10f
 cw_rcm1      rcm1      vss 5f
 cw_vccm      vccm      vss 5f
+
+* MIM bottom plates
+* Metal3 to substrate from Magic's sky130A extraction, 12.37 aF/um2 of area
+* and 40.99 aF/um of perimeter.
+cb_outp      outp      vss 55.5f   $ 4 x (27.5 x 27.5 x 12.37 aF + 110 x 40.99 aF)
+cb_outn      outn      vss 55.5f
+cb_senp      senp      vss 26.9f   $ 2 x (27 x 27 x 12.37 aF + 108 x 40.99 aF)
+cb_senn      senn      vss 26.9f
+cb_vccm      vccm      vss 99.5f   $ 9 x (24 x 24 x 12.37 aF + 96 x 40.99 aF)
 .ends crila_ota_loads

@@ -35,6 +35,7 @@
 .param cm_p1           = 100
 .param cm_p2           = 400k
 .param cm_step         = 0
+.param cm_sign         = 1
 .param boost_dc        = 300
 .param boost_p1        = 10k
 .param boost_p2        = 5meg
@@ -111,7 +112,7 @@ bmove  dump out i = v(code) / 8 * (1 + v(error)) * i(vsense)
 * ---------------------------------------------------------------------------
 * Linear stand-ins for the loops bench. The OTA's differential gain is
 * dm_dc (1 + dm_step n) with poles at dm_p1 and dm_p2, and its common-mode
-* gain cm_dc (1 + cm_step n) with poles at cm_p1 and cm_p2, n being the code
+* gain cm_sign cm_dc (1 + cm_step n) with poles at cm_p1 and cm_p2, n being the code
 * on the gain pins, which a loops case declares global. The feedback network
 * is Rf from each output to the opposite input and Rg from each input to
 * ground, so the differential loop gain is dm_dc (1 + dm_step n) Rg / (Rf + Rg).
@@ -127,7 +128,7 @@ cd1 d1 vss {1 / (6.283185307 * dm_p1 * 1k)}
 ed2 d2a vss d1 vss 1
 rd2 d2a d2 1k
 cd2 d2 vss {1 / (6.283185307 * dm_p2 * 1k)}
-bc0 c0 vss v = cm_dc * (1 + cm_step * v(code)) * ((v(senp) + v(senn)) / 2 - v(vcm))
+bc0 c0 vss v = cm_sign * cm_dc * (1 + cm_step * v(code)) * ((v(senp) + v(senn)) / 2 - v(vcm))
 rc1 c0 c1 1k
 cc1 c1 vss {1 / (6.283185307 * cm_p1 * 1k)}
 ec2 c2a vss c1 vss 1
