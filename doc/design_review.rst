@@ -10,10 +10,13 @@ CRILA plan review record
 =======
 
 The plan was reviewed twice before design work, by reading and by hand
-calculation from the kit's model cards. Each finding below names the case that
-fails, how serious it is, what was changed, and the bench, row or run that
-covers it. Rows named in the last column are rows of ``signoff/crila.toml`` or
-of the locked limits it includes.
+calculation from the kit's model cards. The first cut was then reviewed by
+running its benches and reading its block files, and the plan for the
+corners, the layout and the model once more by reading. Each finding below
+names the case that fails, how serious it is, what was changed, and the
+bench, row or run that covers it. Rows named in the last column are rows of
+``signoff/crila.toml``, ``signoff/crila_core.toml`` or of the locked limits
+they include.
 
 2 First review
 ==============
@@ -132,10 +135,12 @@ The table lists the cases of the second review that held for the plan.
        two 100 nF coupling capacitors, so ready rises while the pins are
        still near 0 V and the output is not valid.
      - Serious
-     - Open. A minimum pd-high time after the supplies come up, or a
-       self-ending precharge, is still to be chosen.
-     - Listed in signoff/pending; a wakeup start from a supply ramp with
-       every capacitor empty is still to be added.
+     - In power-down a switch in each input half ties the pin to vcm_in,
+       and pd must stay high for 2 s after the supplies first settle.
+     - wakeup bench, fifth start: supplies ramped with every capacitor
+       empty, pd high for 2 s, then the wakeup_ready and
+       wakeup_common_mode rows; the bench prints the pins' error at
+       wake-up (precharge_pin_error_mv).
    * - S2
      - At ss the interferer (1.6 uA peak) and a 3-sigma transconductor
        offset (1.2 uA) exceed what an NMOS ladder carries one way, so the
@@ -143,3 +148,155 @@ The table lists the cases of the second review that held for the plan.
      - Serious
      - The CMOS ladder of R3 has no one-way limit.
      - divider_full_current row: ratio error at +/-3.2 uA at every corner.
+
+4 Review of the first cut
+=========================
+
+The first cut's benches were run at every corner and its block files were
+read line by line. The table lists the ten findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - The sequencer's kit flops on transistors miscount under ngspice's
+       time steps, so function at ss, wakeup at ff and ten offset samples
+       measured a macro that never woke.
+     - Serious
+     - The sequencer's RTL runs inside ngspice through d_cosim and
+       Verilator, behind kit buffer cells on transistors at every pin and
+       enable.
+     - Every macro bench at every corner and at the crossings prints its
+       figures from a woken run (the check of V2).
+   * - V2
+     - Benches printed figures from runs in which ready never rose or
+       cm_en fell again.
+     - Serious
+     - Every macro bench quits with an error when ready or cm_en is below
+       half the supply anywhere in its measurement window.
+     - Known-answer cases in ``tests/cases`` with ready never rising or
+       falling late, and cm_en dropping, for each macro bench.
+   * - V3
+     - Offset had little margin once every sample woke (3 sigma bound
+       about 5.9 mV).
+     - Serious
+     - Input pair three times larger (96/4 a half), cascodes 8/2, lighter
+       CMFB mirror.
+     - offset row, 30 samples at tt, every one awake.
+   * - V4
+     - In power-down at ff, 105 C, 1.98 V about 44 nA of leakage lifted
+       vcm_in and the pins 132 mV above VDD/2.
+     - Serious
+     - Weak-inversion push-pull follower keeper from a PMOS-string
+       midpoint; a series switch cuts the transconductor's leakage.
+     - powerdown bench prints vcm_in_error_mv and pin_error_mv; wakeup
+       starts with the pins 50 mV low and 50 mV high.
+   * - V5
+     - MIM capacitors of 77, 55, 45 and 31.6 um cannot be drawn by the
+       kit's generator.
+     - Serious
+     - Arrays of units of at most 30 um, bottom plates on outputs, vss or
+       the compensation copy of nbias, and their capacitance among the
+       loads.
+     - loops rows; LVS of the drawn core.
+   * - V6
+     - The beta multiplier's resistor was 1 um wide, a width the kit does
+       not make.
+     - Moderate
+     - 1.41 um wide, 56.86 um long.
+     - LVS of the drawn core for the core's resistors; every res_high_po
+       in the project was read and is 0.35, 0.69 or 1.41 um wide.
+   * - V7
+     - The isolated p-wells over deep n-well and the keeper's n-wells
+       had no junctions in the schematic.
+     - Moderate
+     - Each deep n-well is tied to its own p-well and carries the kit's
+       deep n-well to substrate diode; the keeper's n-wells carry the
+       kit's n-well diode. The p-well to deep n-well model of the kit made
+       the matrix singular (see the failure notes).
+     - transconductor bench and boost_loop row.
+   * - V8
+     - The start-up bench judged settling against its own final value,
+       so a dead bias passed.
+     - Moderate
+     - Both bias currents are judged against a 3.0 to 8.5 uA band at the
+       end of each window, and the bench quits outside it.
+     - Known-answer cases with a dead bias and a bias too high, which
+       must fail.
+   * - V9
+     - The on-chip bias resistance loads the sensor divider, so the pins
+       read up to 0.81 % low.
+     - Moderate
+     - None in the circuit; the model must carry the input resistance.
+     - The model's Rs recovery row (not built yet, listed in
+       signoff/pending).
+   * - V10
+     - The common-mode loop had 58.0 deg at ff against 55 deg.
+     - Moderate
+     - A 12 kOhm Miller zero resistor, Ccm of 10.4 pF and a lighter CMFB
+       mirror.
+     - cm_loop row on the extracted core at every corner and at the
+       crossings.
+
+5 Review of the plan for corners, layout and the model
+======================================================
+
+The table lists the five findings of the review of the plan for this
+work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - W1
+     - The loops bench built its own core and broke the loops where the
+       extracted core, which is flat, has no node to break.
+     - Serious
+     - The core has separate ports for the OTA's output stage (drvp,
+       drvn) and for the node where Rf, the CMFB sense and the pad meet
+       (outp, outn), labelled apart in the layout and joined in
+       ``crila.sp``.
+     - dm_loop, cm_loop and boost_loop rows on the extracted core.
+   * - W2
+     - LVS refuses the wire-load capacitors that sat inside the core's
+       blocks.
+     - Serious
+     - Block files hold kit devices only. The divider's and the OTA's
+       wire loads and bottom plates sit in loads subcircuits that their
+       block benches place beside them by flattened net names; the
+       macro benches simulate the core's extraction.
+     - LVS of the drawn core; ``tests/loads_paths.py`` fails when a load
+       lands on no net or a drawn block is simulated from its schematic
+       without its loads.
+   * - W3
+     - A fault inside a block moves the model and the transistors
+       together, so agreement cannot catch it.
+     - Serious
+     - The model's fault will be a slip in the level above, or the model
+       gets a project row of its own.
+     - The model's planted fault (not built yet, listed in
+       signoff/pending).
+   * - W4
+     - The keeper is weakest at ff, 105 C, 1.62 V, and no run tried it.
+     - Moderate
+     - The crossings include that corner with the powerdown and wakeup
+       benches.
+     - ``doc/crossings.md``.
+   * - W5
+     - The first power-up from empty coupling capacitors had no way out
+       of the pending list.
+     - Moderate
+     - Precharge switches and a stated pd-high time of 2 s (S1).
+     - wakeup bench, fifth start.
+

@@ -1,7 +1,7 @@
 # Design failures
 
-Each entry is a failure met while designing the first cut: what was seen,
-its cause and the fix. Figures are from schematic runs.
+Each entry is a failure met while designing: what was seen, its cause and
+the fix. Figures are from schematic runs unless an entry says otherwise.
 
 ## Transconductor
 
@@ -26,6 +26,100 @@ its cause and the fix. Figures are from schematic runs.
 - **Boost loop ringing.** The gm-boost loop had too little phase margin
   with only the parasitic load. Fix: a 4 pF MIM capacitor at the follower
   drain; the loops bench prints 85.5 to 92.2 deg.
+
+## OTA
+
+- **No headroom for regular-Vt folding sources.** A 6/20 pfet_01v8 needs
+  1.54 V of Vsg at 2.5 uA at tt, which leaves ibn_ota at 0.26 V and nothing
+  at ss, 1.62 V. Widening it raises its gm and undoes the matching gain.
+  The folding sources stay LVT.
+- **A long ratioed sink did not copy its reference.** A 12/16 sink driven
+  from the 4/4 nbias reference carried 20 to 35 % more than its W/L ratio,
+  because the threshold depends on L. Ratioed devices share L here.
+- **Sinks split into a fixed part and a controlled part.** The cascode
+  current ranges from 1.6 to 2.7 uA over the corners, and a fixed part did
+  not track it. At ff the control node fell far enough to put the error
+  amplifier's cascode into triode, with 5 to 9 mV of common-mode error and
+  slow settling. Dropped.
+- **Codes lost at ss with the larger pair.** Some codes of the loops bench
+  fell back to a transient operating point latched low (outputs near 0 V,
+  the control node held back by Ccm), and no unity crossing was found.
+  Fix: operating-point guesses on the OTA's own nodes.
+- **A larger Ccm slowed the wake-up.** Ccm of 16.4 pF for common-mode
+  margin stretched the common-mode tail after cm_en, and the wakeup
+  common-mode error at ss reached 11.6 mV against 10 mV. Fix: the margin
+  comes from a 12 kOhm Miller zero resistor, and Ccm is 10.4 pF.
+- **Common-mode margin of 415.6 deg on the extracted core.** The loops
+  bench placed the phase of its lowest frequency in [-180, 180). The
+  common-mode loop has two integrators and starts at -180 deg, and on the
+  extraction it started just below, so the whole curve moved up by 360 deg.
+  Fix: the lowest frequency's phase is placed in [-270, 90), and each
+  margin is wrapped into (-180, 180]; a known-answer case with a loop of
+  the wrong sign must read -122.33 deg.
+
+## Power-down and keeper
+
+- **vcm_in 132 mV high in power-down at ff.** At ff, 105 C, 1.98 V about
+  44 nA of leakage flowed into vcm_in through the dump resistor: 15.5 nA
+  from the transconductor outputs (the LVT DC sources at Vgs = 0) and about
+  29 nA from the OTA's output stage. The keeper was a pair of diode stacks
+  in strong inversion, so it gave way and the pins, outputs and dump sat
+  at 1.122 V. Fix: a regular-Vt series switch in each DC source of the
+  transconductor cuts its share, and the keeper became a push-pull follower
+  pair in weak inversion, whose current grows steeply with the error. The
+  powerdown bench reads vcm_in 10.3 mV high at ff, 105 C, 1.98 V and
+  20.6 mV at ff, 105 C, 1.62 V (`signoff sim`).
+- **Keeper offset that moved with the corner.** A first follower keeper took
+  its midpoint from stacked NMOS and PMOS diodes, and its offset ran from
+  -136 mV to +48 mV over the corners. Fix: the midpoint comes from two
+  identical PMOS strings, and each follower's gate diode hangs off it, so
+  the thresholds of each kind cancel.
+- **Leaky cut switch.** The first series switch in the DC source (8/0.15)
+  leaked 6.7 nA at ff, 105 C. Fix: 40/0.5.
+- **Filter-discharge start pulled the pins down.** The wakeup bench's second
+  start held the off-chip filter capacitors shorted from the operating
+  point on. Through Rf, the ladders and the dump resistor that dragged
+  vcm_in and the pins to 0.60 V with the new keeper, and the start read
+  110.9 mV of common-mode error at ss. Fix: the short now lasts from 0.2 us
+  to 1.8 us only, as a discharged filter would at power-up.
+- **Deep n-well diode model unusable.** The kit's p-well to deep n-well
+  diode model carries a few pOhm of series resistance, and at a p-well
+  node that is not driven stiffly it made the matrix singular or gave a
+  false operating point (a cascode node at -0.3 V). Fix: each deep n-well
+  is tied to its own p-well, and only the deep n-well to substrate junction
+  is modelled, as the kit's ps2dn diode with its area and perimeter.
+- **Times lost to six digits.** ngspice's `$&` prints six significant
+  digits, so near 1 s the wakeup bench's measurement windows and source
+  corners moved by up to 10 us. Fix: windows are taken on the time vector,
+  and the first power-up start's edges are set by pulse delays only.
+
+## Core layout
+
+These were met while writing the core's Magic script; each was found by
+the drawn checks of `signoff run signoff/crila_core.toml`.
+
+- **Outputs shorted to vss.** The substrate ring around Rf was placed from
+  the resistor's contact centre, but the contact head reaches 1.08 um
+  further. Fix: the ring and both strings are spaced from the head's outer
+  edge.
+- **licon.2 at ring corners.** Tap contacts of two sides met at each corner.
+  Fix: contacts stop 0.4 um short of the corners.
+- **met1.6 on unused gate contacts.** The generator's far gate contact of a
+  short device is below the minimum metal1 area. Turning that contact off
+  re-centred the generated cell and moved the diffusion under the vias.
+  Fix: both contacts stay, with a metal1 pad on the unused one.
+- **met1.2 at the mixer's PMOS switch.** A gate-via pad came 0.12 um from
+  the source stripe. Fix: the pad is long in y, and the via sits 0.1 um
+  further out.
+- **capm.2b_a, capm.11 and m3.6 at the MIMs.** Tab vias were too close to
+  the bottom plate and to capm. Fix: the vias sit 1.9 um above the plate
+  edge on a 0.6 um metal3 pad.
+- **Opens after moving the spines.** A metal3 track whose stubs all lay on
+  one side of its metal4 spine ended short of it. Fix: every track spans
+  its spine.
+- **Magic's own commands shadowed.** Script procedures named `snap` and
+  `string` hid Magic's `snap`, which the kit's generators call, and Tcl's
+  `string`. Fix: both renamed.
 
 ## Benches and measurements
 
@@ -81,3 +175,9 @@ its cause and the fix. Figures are from schematic runs.
   each shows the error. The check also caught a run in which d_cosim could
   not load the logic (not yet built): ngspice went on without it, and the
   bench now fails where it would have printed a figure of a macro asleep.
+- **Loops bench slow to find its operating points.** With the keeper's
+  followers always on, the awake operating points of the loops bench
+  failed gmin stepping. Switching the followers off when awake removed
+  most of the failures, but 12 of 35 operating points at ff still need
+  source stepping, and the bench takes about 2 min at ff against 52 s
+  before (`signoff sim`, schematic). Not yet mended.
