@@ -40,7 +40,7 @@ $(BUILD)/layout/crila_core.gds: scripts/draw_core.tcl
 	  || { grep -i "error" $(BUILD)/layout/draw_core.log | tail -5; echo "error: magic drew no $@"; exit 1; }
 
 # Main job: the whole macro woken by its sequencer, sensor bench, code 7
-function: sequencer
+function: sequencer layout
 	$(SIGNOFF) sim signoff/crila.toml function --corner tt_27C_1v80
 
 # Known-answer tests of the benches' own measurements, and the wire loads'

@@ -3,9 +3,9 @@ CRILA loops: TIA differential and common-mode loops, transconductor boost loop
 * loops.sp   Loop margins by Tian's method
 * ---------------------------------------------------------------------------
 * The core's OTA output stage (drvp, drvn) and the node where Rf, the CMFB
-* sense and the pad meet (outp, outn) are separate ports, joined in the macro.
-* Here a probe sits between them on each side. Each probe is a voltage source whose plus node is the driver side and
-* a current source into the driver side. A loop takes a voltage run and a
+* sense and the pad meet (outp, outn) are separate ports, joined in the
+* macro. Here a probe sits between them on each side: a voltage source whose
+* plus node is the driver side and a current source into the driver side. A loop takes a voltage run and a
 * current run, driven in antiphase for the differential loop and in phase for
 * the common-mode loop, with mode variables v = (v(drvp) -+ v(drvn)) / 2 and
 * i = (i(vinjp) -+ i(vinjn)) / 2. The return ratio is Tian's
@@ -14,9 +14,8 @@ CRILA loops: TIA differential and common-mode loops, transconductor boost loop
 * transconductor is opened the same way in a copy built from the block's own
 * bias and half subcircuits, between the plus side's follower drain and the
 * level-shift gate that senses it; the minus side keeps its loop closed.
-* The bias block supplies both copies, and the reference is held high.
-
-.include blocks/crila_core.sp
+* The bias block supplies both copies, and the reference is held high. The
+* core is the extraction of its layout.
 
 * ---------------------------------------------------------------------------
 * Supplies, bias and controls
@@ -84,47 +83,11 @@ cfiltn   filtn 0 100n
 + v(xcore.tiap)={vdd/2} v(xcore.tian)={vdd/2} v(xcore.mixp)={vdd/2}
 + v(xcore.mixn)={vdd/2} v(xcore.dump)={vdd/2}
 
-* ---------------------------------------------------------------------------
-* Core wire loads, while its schematic is simulated
-* ---------------------------------------------------------------------------
-
-.include loads/crila_core.sp
-.include loads/crila_mixer.sp
-.include loads/crila_divider.sp
-.include loads/crila_ota.sp
-
-* core
-xloads_core 0 xcore.mixp xcore.mixn xcore.tiap xcore.tian xcore.dump outp outn
-+ crila_core_loads
-
-* mixer
-xloads_mixer 0 xcore.xmixer.ref_b xcore.xmixer.phi xcore.xmixer.phi_n inp_i
-+ inn_i crila_mixer_loads
-
-* plus divider
-xloads_divp 0 xcore.mixp xcore.xdivp.n1 xcore.xdivp.n0 xcore.xdivp.t0
-+ xcore.xdivp.xleg2.tap xcore.xdivp.xleg1.tap xcore.xdivp.xleg0.tap
-+ xcore.xdivp.b2 xcore.xdivp.b2_n xcore.xdivp.b1 xcore.xdivp.b1_n
-+ xcore.xdivp.b0 xcore.xdivp.b0_n crila_divider_loads
-
-* minus divider
-xloads_divn 0 xcore.mixn xcore.xdivn.n1 xcore.xdivn.n0 xcore.xdivn.t0
-+ xcore.xdivn.xleg2.tap xcore.xdivn.xleg1.tap xcore.xdivn.xleg0.tap
-+ xcore.xdivn.b2 xcore.xdivn.b2_n xcore.xdivn.b1 xcore.xdivn.b1_n
-+ xcore.xdivn.b0 xcore.xdivn.b0_n crila_divider_loads
-
-* OTA
-xloads_ota 0 drvp drvn outp outn xcore.xota.bias_en_b xcore.xota.preset
-+ xcore.xota.nbias xcore.xota.vbp2 xcore.xota.vbn2 xcore.xota.vbpc
-+ xcore.xota.bpc1 xcore.xota.bpc2 xcore.xota.vbnc xcore.xota.bnc1
-+ xcore.xota.tail xcore.xota.foldp xcore.xota.foldn xcore.xota.stagep
-+ xcore.xota.stagen xcore.xota.sinkp xcore.xota.sinkn xcore.xota.zp1
-+ xcore.xota.zn1 xcore.xota.zp2 xcore.xota.zn2 xcore.xota.zp3 xcore.xota.zn3
-+ xcore.xota.zp4 xcore.xota.zn4 xcore.xota.zp5 xcore.xota.zn5 xcore.xota.zp
-+ xcore.xota.zn xcore.xota.rsp1 xcore.xota.rsn1 xcore.xota.vcms
-+ xcore.xota.tailcm xcore.xota.cma xcore.xota.cmb xcore.xota.tailsw
-+ xcore.xota.dcm xcore.xota.pcm xcore.xota.vctrl xcore.xota.rcm1 xcore.xota.vccm
-+ crila_ota_loads
+* With the larger input pair the OTA's own nodes need guesses too, or some
+* codes at ss fall back to a transient operating point latched low. The
+* extraction names them x<instance>_<net>.
+.nodeset v(xcore.xota_vctrl)=0.68 v(xcore.xota_stagep)=0.55 v(xcore.xota_stagen)=0.55
++ v(xcore.xota_foldp)={vdd-0.5} v(xcore.xota_foldn)={vdd-0.5} v(xcore.xota_tail)=0.35
 
 * ---------------------------------------------------------------------------
 * Transconductor boost loop

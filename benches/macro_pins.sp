@@ -5,7 +5,6 @@
 * The clock runs for a fixed count of cycles, ready comes after about 15 of
 * them, and the clock then stays low.
 
-.include blocks/crila_core.sp
 .include blocks/crila.sp
 .include blocks/crila_sequencer.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -39,6 +38,3 @@ cready  ready    0 20f
 
 * macro
 xdut vdda vddd 0 inp inn ref gain2 gain1 gain0 pd clk outp outn ready crila
-
-* the core's wire loads, while its schematic is simulated
-.include benches/core_loads.sp

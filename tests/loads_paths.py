@@ -7,6 +7,7 @@
 
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,11 +17,8 @@ ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
 PARAM = re.compile(r"^\w+=")
 
 
+CONFIG = ROOT / "signoff" / "crila.toml"
 DRAWN = ("crila_mixer", "crila_divider", "crila_ota", "crila_core")
-
-# decks that only ever simulate the drawn core's extraction, which brings
-# its own wiring capacitance
-EXTRACTED_ONLY = {"core.sp"}
 
 
 class LoadsError(Exception):
@@ -108,16 +106,24 @@ def resolve(net, top, subckts):
         raise LoadsError(f"{net}: {leaf} is a port of {child}; name the net outside it")
 
 
-def drawn_paths(top, subckts, prefix=""):
+def extracted_cells():
+    """Cells whose layout the benches simulate; the extraction brings the wiring."""
+    config = tomllib.loads(CONFIG.read_text())
+    return {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+
+
+def drawn_paths(top, subckts, extracted, prefix=""):
     for name, (child, _) in top.items():
         path = prefix + name
+        if child in extracted:
+            continue
         if child in DRAWN:
             yield path, child
         if child in subckts:
-            yield from drawn_paths(subckts[child]["children"], subckts, path + ".")
+            yield from drawn_paths(subckts[child]["children"], subckts, extracted, path + ".")
 
 
-def check_deck(deck, subckts):
+def check_deck(deck, subckts, extracted):
     lines = deck_lines(deck)
     top = {}
     loads = []
@@ -128,7 +134,7 @@ def check_deck(deck, subckts):
                 loads.append((name, nets, child))
             else:
                 top[name] = (child, nets)
-    for path, child in drawn_paths(top, subckts):
+    for path, child in drawn_paths(top, subckts, extracted):
         if not any(kind == child + "_loads" and any(n.startswith(path + ".") for n in nets)
                    for _, nets, kind in loads):
             raise LoadsError(f"{path} ({child}) is simulated without its wire loads")
@@ -146,13 +152,13 @@ def check_deck(deck, subckts):
 def main(argv):
     files = sorted((ROOT / "blocks").glob("*.sp")) + sorted((ROOT / "loads").glob("*.sp"))
     subckts = read_subckts(files)
+    extracted = extracted_cells()
     failed = 0
     # include fragments open with their banner and are checked through the decks
-    decks = [d for d in sorted((ROOT / "benches").glob("*.sp"))
-             if not d.read_text().startswith("*") and d.name not in EXTRACTED_ONLY]
+    decks = [d for d in sorted((ROOT / "benches").glob("*.sp")) if not d.read_text().startswith("*")]
     for deck in decks:
         try:
-            count = check_deck(deck, subckts)
+            count = check_deck(deck, subckts, extracted)
             if count:
                 print(f"pass {deck.name}: {count} loads instances")
         except LoadsError as error:
@@ -161,7 +167,7 @@ def main(argv):
     # each case holds one slip that must be found
     for case in sorted((ROOT / "tests" / "cases").glob("loads_*.sp")):
         try:
-            check_deck(case, subckts)
+            check_deck(case, subckts, extracted)
             failed += 1
             print(f"FAIL {case.name}: slip not found")
         except LoadsError as error:

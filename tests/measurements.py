@@ -19,7 +19,7 @@ CASES = ROOT / "tests" / "cases"
 STAND_IN = CASES / "ideal_macro.sp"
 TIMEOUT_S = 900
 
-REAL_INCLUDE = re.compile(r"^\.include\s+(blocks/|build/|loads/|benches/core_loads\.sp|\$PDK_ROOT/)",
+REAL_INCLUDE = re.compile(r"^\.include\s+(blocks/|build/|loads/|\$PDK_ROOT/)",
                           re.IGNORECASE)
 LOADS_INSTANCE = re.compile(r"^x\S*\s.*\s\w+_loads\s*$", re.IGNORECASE)
 PINS_INCLUDE = re.compile(r"^\.include\s+benches/macro_pins\.sp\s*$", re.IGNORECASE)
