@@ -599,11 +599,16 @@ set unit_w      1.41
 set unit_l      7.47
 set unit_pitch  2.41
 set rf_units    50
-set rz_units    4
+set rz_units    6
 set long_pitch  2.2
 set long_shift  1.6
 set mim_gap     4.0
 set mims_in_row 5
+set cf_side     22.4
+set cs_side     27
+set cc_side     27.5
+set ccm_side    24
+set ccm_units   9
 
 # {w l first second}
 set long_resistors {
@@ -619,32 +624,26 @@ set long_resistors {
 }
 
 # {side top bottom}, p and n sides of each pair as A B B A
-set mims {
-    22.4 tiap  outn
-    22.4 tian  outp
-    22.4 tian  outp
-    22.4 tiap  outn
-    27   vcms  outp
-    27   vcms  outn
-    27   vcms  outn
-    27   vcms  outp
-    27.5 zp    drvp
-    27.5 zn    drvn
-    27.5 zn    drvn
-    27.5 zp    drvp
-    27.5 zp    drvp
-    27.5 zn    drvn
-    27.5 zn    drvn
-    27.5 zp    drvp
-    30   rcm1  vccm
-    30   rcm1  vccm
-    30   rcm1  vccm
-    30   rcm1  vccm
-    30   rcm1  vccm
-    30   rcm1  vccm
-    30   rcm1  vccm
-    30   rcm1  vccm
-    30   rcm1  vccm
+set mims [subst {
+    $cf_side  tiap  outn
+    $cf_side  tian  outp
+    $cf_side  tian  outp
+    $cf_side  tiap  outn
+    $cs_side  vcms  outp
+    $cs_side  vcms  outn
+    $cs_side  vcms  outn
+    $cs_side  vcms  outp
+    $cc_side  zp    drvp
+    $cc_side  zn    drvn
+    $cc_side  zn    drvn
+    $cc_side  zp    drvp
+    $cc_side  zp    drvp
+    $cc_side  zn    drvn
+    $cc_side  zn    drvn
+    $cc_side  zp    drvp
+}]
+for {set i 0} {$i < $ccm_units} {incr i} {
+    lappend mims $ccm_side rcm1 vccm
 }
 
 # string of count units from x_left on centre line y, ends facing side
