@@ -85,9 +85,11 @@ cfiltn   filtn 0 100n
 
 * With the larger input pair the OTA's own nodes need guesses too, or some
 * codes at ss fall back to a transient operating point latched low. The
-* extraction names them x<instance>_<net>.
+* extraction names them x<instance>_<net>. The values are plain numbers (the
+* folding nodes' at ss), because ngspice stops on a braced value at a node
+* that a netlist lacks.
 .nodeset v(xcore.xota_vctrl)=0.68 v(xcore.xota_stagep)=0.55 v(xcore.xota_stagen)=0.55
-+ v(xcore.xota_foldp)={vdd-0.5} v(xcore.xota_foldn)={vdd-0.5} v(xcore.xota_tail)=0.35
++ v(xcore.xota_foldp)=1.12 v(xcore.xota_foldn)=1.12 v(xcore.xota_tail)=0.35
 
 * ---------------------------------------------------------------------------
 * Transconductor boost loop
