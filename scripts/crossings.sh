@@ -30,10 +30,10 @@ done > "$out/runs"
 run_one() {
   corner=$1 bench=$2
   folder=build/crossings/$corner/$bench
-  mkdir -p "$folder"
+  mkdir -p "build/crossings/$corner"
   signoff sim scripts/crossings.toml "$bench" --corner "$corner" --out "$folder" \
-    > "$folder/sim.log" 2>&1
-  echo $? > "$folder/exit"
+    > "$folder.log" 2>&1
+  echo $? > "$folder.exit"
 }
 export -f run_one
 xargs -P "$jobs" -L 1 bash -c 'run_one "$0" "$1"' < "$out/runs"
@@ -43,9 +43,9 @@ echo "|---|---|---|"
 status=0
 while read -r corner bench; do
   folder=$out/$corner/$bench
-  lines=$(grep -E "^row |error" "$folder/sim.log" | sed 's/|/\\|/g')
+  lines=$(grep -iE "^row |error" "$folder.log" | sed 's/|/\\|/g')
   if [ -z "$lines" ]; then
-    lines="no row line printed (exit $(cat "$folder/exit"))"
+    lines="no row line printed (exit $(cat "$folder.exit"))"
   fi
   grep -qvE "^row [a-z0-9_]+, met " <<< "$lines" && status=1
   while IFS= read -r line; do

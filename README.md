@@ -8,8 +8,10 @@ and gives a differential DC output with a gain of 21.9 to 38.8 dB in seven
 steps (code 1 to 7; code 0 mutes). It runs from 1.62 to 1.98 V and -40 to
 105 C.
 
-This is the first cut of the whole macro on transistors. No block is drawn
-yet; every figure below comes from the schematic.
+The whole macro is on transistors. The core (mixer, both dividers and the
+transimpedance amplifier) is drawn by one Magic script, and every bench that
+instantiates the core simulates the extraction of that layout. The bias
+block and the transconductor are simulated from their schematics.
 
 ## Block diagram
 
@@ -24,19 +26,20 @@ yet; every figure below comes from the schematic.
                |                                               to vcm_in            ^ vcm, ibn_ota
           +---------+  bias_en, cm_en   +-----------+                               |
   pd ---->|sequencer|------------------>|   bias    |-------------------------------+
-  clk --->| (kit    |---> ready         | (beta     |
-          |  cells) |                   | multiplier|
+  clk --->| (RTL)   |---> ready         | (beta     |
+          |         |                   | multiplier|
           +---------+                   +-----------+
 ```
 
 | Block | File | What it does |
 |---|---|---|
-| crila_bias | blocks/crila_bias.sp | beta-multiplier bias with start-up, vcm and vcm_in, 100 nA keeper in power-down |
-| crila_transconductor | blocks/crila_transconductor.sp | gm-boosted level-shifted followers over a 2 kOhm degeneration string |
+| crila_bias | blocks/crila_bias.sp | beta-multiplier bias with start-up, vcm and vcm_in, follower keeper of vcm_in in power-down |
+| crila_transconductor | blocks/crila_transconductor.sp | gm-boosted level-shifted followers over a 2 kOhm degeneration string; pins tied to vcm_in in power-down |
 | crila_mixer | blocks/crila_mixer.sp | current commutator of transmission gates, make-before-break |
 | crila_divider | blocks/crila_divider.sp | M-2M current ladder of NMOS-and-PMOS units, 3 bits |
 | crila_ota | blocks/crila_ota.sp | folded-cascode OTA with second stage and pin-sensed CMFB |
-| crila_core, crila | blocks/crila_core.sp, blocks/crila.sp | the levels above: feedback strings, keeper, wiring |
+| crila_core | blocks/crila_core.sp, scripts/draw_core.tcl | mixer, dividers, OTA, Rf strings, Cf and dump keeper; drawn |
+| crila | blocks/crila.sp | the macro: wiring of the blocks, OTA drive joined to the pins |
 | crila_sequencer | rtl/crila_sequencer.sv, blocks/crila_sequencer.sp | wake-up sequencer; in simulation its RTL runs through d_cosim and Verilator behind kit buffer cells |
 
 ## Results
@@ -76,15 +79,24 @@ sequencer's own bench and the OpenROAD flow are not built yet.
 ## Use
 
 Tools the project needs: `signoff` (the project's sign-off command),
-ngspice 45 with XSPICE, Verilator with g++, Python 3, GNU make and the SKY130
-kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff` is signed
+ngspice 45 with XSPICE, Verilator with g++, Magic, netgen and KLayout,
+Python 3, GNU make and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff` is signed
 off; SIGNOFF OPEN means that everything failing is on the pending list.
 
 ```
 make function     # main job: the macro woken by its sequencer at typical,
                   # printing the demodulated output and the gain
-make check        # the tests: sequencer build, measurement tests, signoff
+make layout       # the core's layout, build/layout/crila_core.gds
+make check        # the tests: sequencer build, layout, measurement tests,
+                  # signoff of the macro and of the drawn core
+make crossings    # each block's shortest bench at the crossing corners,
+                  # outside CI (doc/crossings.md)
 ```
+
+After the supplies first come up, pd must stay high for at least 2 s. In
+power-down a switch in each input half ties the pin to vcm_in, and the
+keeper charges the two 100 nF coupling capacitors to within 26 mV of VDD/2
+at the slow corner in that time (wakeup bench, fifth start).
 
 `.ci/run` installs what it uses and calls `make check`.
 
@@ -99,6 +111,26 @@ or the internal cm_en is below half the supply anywhere in its measurement
 window. `tests/measurements.py` runs each bench's own measurement on
 behavioural stand-ins with known answers (`tests/cases/`), among them a
 macro that never wakes and one whose ready or cm_en falls inside a window.
+
+The core bench (`benches/core.sp`, in `signoff/crila_core.toml`) drives the
+drawn core alone with a differential 1 kHz current at code 7. The loops
+bench instantiates the extracted core and breaks each loop between the
+OTA's drive ports and the output ports. The divider and OTA benches
+simulate those blocks from their schematics, with the wire loads and MIM
+bottom plates of `loads/` placed beside them on their inner nets;
+`tests/loads_paths.py` fails if a load lands on no net or a drawn block is
+simulated from its schematic without its loads.
+
+## Layout
+
+`scripts/draw_core.tcl` places the kit's generated devices and wires them
+by explicit coordinates, with metal2 stubs to one metal3 track per net
+beside each row and a metal4 spine for every net that leaves its row. The
+two dividers share one PMOS and one NMOS row in common centroid, with a
+dummy at each end; the OTA's input pair and folding sources are in common
+centroid, and each MIM array interleaves its p and n units. Every row has
+its tap ring, and every port is labelled on metal4 in the top cell.
+`scripts/plot_layout.py` draws `doc/crila_core_layout.png` from the GDS.
 
 Wall time of each bench at each corner, schematic, one ngspice thread a
 run (signoff run of 2026-12-22 in a clean clone, with signoff running its
@@ -122,7 +154,8 @@ Its spec check took 103 s of that.
 
 ## Records
 
-- `doc/design_review.rst`: the plan review's findings, their fixes and the
-  bench or row that covers each.
+- `doc/design_review.rst`: the plan's and the first cut's review findings,
+  their fixes and the bench or row that covers each.
+- `doc/crossings.md`: each block's shortest bench at eight crossing corners.
 - `doc/failures.md`: design failures met on the way, with cause and fix.
 - `signoff/pending`: every row not yet met and every part not yet built.
