@@ -83,13 +83,20 @@ cfiltn   filtn 0 100n
 + v(xcore.tiap)={vdd/2} v(xcore.tian)={vdd/2} v(xcore.mixp)={vdd/2}
 + v(xcore.mixn)={vdd/2} v(xcore.dump)={vdd/2}
 
-* With the larger input pair the OTA's own nodes need guesses too, or some
-* codes at ss fall back to a transient operating point latched low. The
-* extraction names them x<instance>_<net>. The values are plain numbers (the
-* folding nodes' at ss), because ngspice stops on a braced value at a node
-* that a netlist lacks.
-.nodeset v(xcore.xota_vctrl)=0.68 v(xcore.xota_stagep)=0.55 v(xcore.xota_stagen)=0.55
-+ v(xcore.xota_foldp)=1.12 v(xcore.xota_foldn)=1.12 v(xcore.xota_tail)=0.35
+* The OTA's own nodes and the bias block's need guesses too, or some codes
+* at ss fall back to a transient operating point latched low. The values are
+* those of a converged operating point at ss, code 0; the extraction names
+* the OTA's nodes x<instance>_<net>. They are plain numbers because ngspice
+* stops on a braced value at a node that a netlist lacks.
+.nodeset v(xcore.xota_vctrl)=0.71 v(xcore.xota_rcm1)=0.71 v(xcore.xota_vccm)=0.71
++ v(xcore.xota_nbias)=0.71 v(xcore.xota_stagep)=0.60 v(xcore.xota_stagen)=0.60
++ v(xcore.xota_zp)=0.60 v(xcore.xota_zn)=0.60 v(xcore.xota_foldp)=1.26
++ v(xcore.xota_foldn)=1.26 v(xcore.xota_tail)=0.29 v(xcore.xota_sinkp)=0.18
++ v(xcore.xota_sinkn)=0.18 v(xcore.xota_cma)=0.27 v(xcore.xota_cmb)=0.27
++ v(xcore.xota_tailcm)=0.19 v(xcore.xota_dcm)=0.65 v(xcore.xota_vcms)=0.81
++ v(xcore.xota_vbn2)=0.63 v(xcore.xota_vbp2)=0.74 v(xcore.xota_vbpc)=0.40
++ v(xcore.xota_vbnc)=0.83
+.nodeset v(xbias.vbn)=0.55 v(xbias.vbp)=0.84 v(xbiasl.vbn)=0.55 v(xbiasl.vbp)=0.84
 
 * ---------------------------------------------------------------------------
 * Transconductor boost loop

@@ -112,7 +112,8 @@ xloads_open 0 outp_open outn_open outp_open outn_open xopen.bias_en_b
 + xopen.bpc2 xopen.vbnc xopen.bnc1 xopen.tail xopen.foldp xopen.foldn
 + xopen.stagep xopen.stagen xopen.sinkp xopen.sinkn xopen.zp1 xopen.zn1
 + xopen.zp2 xopen.zn2 xopen.zp3 xopen.zn3 xopen.zp4 xopen.zn4 xopen.zp5
-+ xopen.zn5 xopen.zp xopen.zn xopen.rsp1 xopen.rsn1 xopen.vcms xopen.tailcm
++ xopen.zn5 xopen.zp6 xopen.zn6 xopen.zp7 xopen.zn7
++ xopen.zp xopen.zn xopen.rsp1 xopen.rsn1 xopen.vcms xopen.tailcm
 + xopen.cma xopen.cmb xopen.tailsw xopen.dcm xopen.pcm xopen.vctrl xopen.rcm1
 + xopen.vccm crila_ota_loads
 
@@ -120,7 +121,8 @@ xloads_tia 0 outp_tia outn_tia outp_tia outn_tia xtia.bias_en_b xtia.preset
 + xtia.nbias xtia.vbp2 xtia.vbn2 xtia.vbpc xtia.bpc1 xtia.bpc2 xtia.vbnc
 + xtia.bnc1 xtia.tail xtia.foldp xtia.foldn xtia.stagep xtia.stagen xtia.sinkp
 + xtia.sinkn xtia.zp1 xtia.zn1 xtia.zp2 xtia.zn2 xtia.zp3 xtia.zn3 xtia.zp4
-+ xtia.zn4 xtia.zp5 xtia.zn5 xtia.zp xtia.zn xtia.rsp1 xtia.rsn1 xtia.vcms
++ xtia.zn4 xtia.zp5 xtia.zn5 xtia.zp6 xtia.zn6 xtia.zp7 xtia.zn7
++ xtia.zp xtia.zn xtia.rsp1 xtia.rsn1 xtia.vcms
 + xtia.tailcm xtia.cma xtia.cmb xtia.tailsw xtia.dcm xtia.pcm xtia.vctrl
 + xtia.rcm1 xtia.vccm crila_ota_loads
 
@@ -129,7 +131,8 @@ xloads_flat 0 outp_flat outn_flat outp_flat outn_flat xflat.bias_en_b
 + xflat.bpc2 xflat.vbnc xflat.bnc1 xflat.tail xflat.foldp xflat.foldn
 + xflat.stagep xflat.stagen xflat.sinkp xflat.sinkn xflat.zp1 xflat.zn1
 + xflat.zp2 xflat.zn2 xflat.zp3 xflat.zn3 xflat.zp4 xflat.zn4 xflat.zp5
-+ xflat.zn5 xflat.zp xflat.zn xflat.rsp1 xflat.rsn1 xflat.vcms xflat.tailcm
++ xflat.zn5 xflat.zp6 xflat.zn6 xflat.zp7 xflat.zn7
++ xflat.zp xflat.zn xflat.rsp1 xflat.rsn1 xflat.vcms xflat.tailcm
 + xflat.cma xflat.cmb xflat.tailsw xflat.dcm xflat.pcm xflat.vctrl xflat.rcm1
 + xflat.vccm crila_ota_loads
 
@@ -137,7 +140,8 @@ xloads_off 0 outp_off outn_off outp_off outn_off xoff.bias_en_b xoff.preset
 + xoff.nbias xoff.vbp2 xoff.vbn2 xoff.vbpc xoff.bpc1 xoff.bpc2 xoff.vbnc
 + xoff.bnc1 xoff.tail xoff.foldp xoff.foldn xoff.stagep xoff.stagen xoff.sinkp
 + xoff.sinkn xoff.zp1 xoff.zn1 xoff.zp2 xoff.zn2 xoff.zp3 xoff.zn3 xoff.zp4
-+ xoff.zn4 xoff.zp5 xoff.zn5 xoff.zp xoff.zn xoff.rsp1 xoff.rsn1 xoff.vcms
++ xoff.zn4 xoff.zp5 xoff.zn5 xoff.zp6 xoff.zn6 xoff.zp7 xoff.zn7
++ xoff.zp xoff.zn xoff.rsp1 xoff.rsn1 xoff.vcms
 + xoff.tailcm xoff.cma xoff.cmb xoff.tailsw xoff.dcm xoff.pcm xoff.vctrl
 + xoff.rcm1 xoff.vccm crila_ota_loads
 

@@ -244,13 +244,17 @@ xrzp2    zp1    zp2  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
 xrzp3    zp2    zp3  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
 xrzp4    zp3    zp4  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
 xrzp5    zp4    zp5  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-xrzp6    zp5    zp   vss sky130_fd_pr__res_high_po w=1.41 l=7.47   $ 12 kOhm, zero near 2.7 MHz, well below the output pole
+xrzp6    zp5    zp6  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzp7    zp6    zp7  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzp8    zp7    zp   vss sky130_fd_pr__res_high_po w=1.41 l=7.47   $ 16 kOhm, zero near 2 MHz, for the extracted core's common-mode margin
 xrzn1    stagen zn1  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
 xrzn2    zn1    zn2  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
 xrzn3    zn2    zn3  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
 xrzn4    zn3    zn4  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
 xrzn5    zn4    zn5  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
-xrzn6    zn5    zn   vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzn6    zn5    zn6  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzn7    zn6    zn7  vss sky130_fd_pr__res_high_po w=1.41 l=7.47
+xrzn8    zn7    zn   vss sky130_fd_pr__res_high_po w=1.41 l=7.47
 xccp1    zp outp sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5   $ 1.5 pF unit, four make the 6 pF Miller capacitor
 xccp2    zp outp sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5
 xccp3    zp outp sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5

@@ -6,7 +6,8 @@
 
 .subckt crila_ota_loads vss outp outn senp senn bias_en_b preset nbias vbp2
 + vbn2 vbpc bpc1 bpc2 vbnc bnc1 tail foldp foldn stagep stagen sinkp sinkn zp1
-+ zn1 zp2 zn2 zp3 zn3 zp4 zn4 zp5 zn5 zp zn rsp1 rsn1 vcms tailcm cma cmb
++ zn1 zp2 zn2 zp3 zn3 zp4 zn4 zp5 zn5 zp6 zn6 zp7 zn7 zp zn rsp1 rsn1 vcms
++ tailcm cma cmb
 + tailsw dcm pcm vctrl rcm1 vccm
 
 * wires
@@ -37,6 +38,10 @@ cw_zp4       zp4       vss 5f
 cw_zn4       zn4       vss 5f
 cw_zp5       zp5       vss 5f
 cw_zn5       zn5       vss 5f
+cw_zp6       zp6       vss 5f
+cw_zn6       zn6       vss 5f
+cw_zp7       zp7       vss 5f
+cw_zn7       zn7       vss 5f
 cw_zp        zp        vss 5f
 cw_zn        zn        vss 5f
 cw_rsp1      rsp1      vss 5f

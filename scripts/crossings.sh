@@ -3,7 +3,8 @@
 # crossings.sh   Shortest bench of each block at the crossing corners
 # ---------------------------------------------------------------------------
 # Prints a Markdown table of signoff's own row lines, errors included. Each
-# run has its own folder under build/crossings, and four run side by side.
+# run has its own folder under build/crossings, and four run side by side
+# unless CROSSING_JOBS says otherwise.
 
 set -u
 cd "$(dirname "$0")/.."
@@ -43,7 +44,7 @@ echo "|---|---|---|"
 status=0
 while read -r corner bench; do
   folder=$out/$corner/$bench
-  lines=$(grep -iE "^row |error" "$folder.log" | sed 's/|/\\|/g')
+  lines=$(grep -E "^row |ERROR|: error" "$folder.log" | sed 's/|/\\|/g')
   if [ -z "$lines" ]; then
     lines="no row line printed (exit $(cat "$folder.exit"))"
   fi

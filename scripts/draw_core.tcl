@@ -599,7 +599,7 @@ set unit_w      1.41
 set unit_l      7.47
 set unit_pitch  2.41
 set rf_units    50
-set rz_units    6
+set rz_units    8
 set long_pitch  2.2
 set long_shift  1.6
 set mim_gap     4.0
