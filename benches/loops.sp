@@ -126,6 +126,11 @@ cw_vcpl vcpl 0 20f
 vprobe  drainl_p sensel_p dc 0 ac 0
 iprobe  0        drainl_p dc 0 ac 0
 
+* At -40 C the bias block's keeper strings carry far less than a pA, so their
+* nodes conduct less than the default gmin, and gmin stepping then failed at
+* ss and fell back to a transient operating point latched low.
+.option gmin=1e-15
+
 .control
 set num_threads=1
 save drvp drvn i(vinjp) i(vinjn) drainl_p i(vprobe) vdda
