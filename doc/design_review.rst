@@ -239,7 +239,7 @@ read line by line. The table lists the ten findings.
    * - V10
      - The common-mode loop had 58.0 deg at ff against 55 deg.
      - Moderate
-     - A 12 kOhm Miller zero resistor, Ccm of 10.4 pF and a lighter CMFB
+     - A 16 kOhm Miller zero resistor, Ccm of 10.4 pF and a lighter CMFB
        mirror.
      - cm_loop row on the extracted core at every corner and at the
        crossings.

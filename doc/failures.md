@@ -48,7 +48,8 @@ the fix. Figures are from schematic runs unless an entry says otherwise.
 - **A larger Ccm slowed the wake-up.** Ccm of 16.4 pF for common-mode
   margin stretched the common-mode tail after cm_en, and the wakeup
   common-mode error at ss reached 11.6 mV against 10 mV. Fix: the margin
-  comes from a 12 kOhm Miller zero resistor, and Ccm is 10.4 pF.
+  comes from a 12 kOhm Miller zero resistor (16 kOhm since, below), and
+  Ccm is 10.4 pF.
 - **Common-mode margin of 415.6 deg on the extracted core.** The loops
   bench placed the phase of its lowest frequency in [-180, 180). The
   common-mode loop has two integrators and starts at -180 deg, and on the
@@ -56,6 +57,24 @@ the fix. Figures are from schematic runs unless an entry says otherwise.
   Fix: the lowest frequency's phase is placed in [-270, 90), and each
   margin is wrapped into (-180, 180]; a known-answer case with a loop of
   the wrong sign must read -122.33 deg.
+
+- **Common-mode margin lost on the extracted core.** The schematic read
+  66.3 deg at ff, but the extraction of the first drawn core read 54.3
+  deg, under the 55 deg limit (`signoff sim` of loops at ff). The
+  layout's wiring adds about 7.8 pF in all, among it 184 fF on the CMFB
+  control node against 10 fF in the schematic's loads, 800 fF on the
+  compensation capacitor's return and 430 fF on each Miller zero node.
+  Fix: the Miller zero resistor grew from 12 to 16 kOhm (eight units a
+  side), which put the extracted margin back at 58.7 deg at ff, 61.3 deg
+  at tt and 62.6 deg at ss.
+- **Operating point lost at ss, -40 C.** With the keeper's long PMOS
+  strings in the bias block, whose nodes carry far less than a pA at
+  -40 C, gmin stepping and source stepping failed at ss and ngspice fell
+  back to a transient operating point. Some codes then started latched
+  low and read false margins (68 deg among neighbours at 92 deg) or none
+  at all. Fuller operating-point guesses did not cure it, nor did more
+  gmin and source steps, rshunt or KLU. Fix: the loops bench sets gmin to
+  1e-15, and every code at ss then converges without a fallback.
 
 ## Power-down and keeper
 
@@ -117,6 +136,11 @@ the drawn checks of `signoff run signoff/crila_core.toml`.
 - **Opens after moving the spines.** A metal3 track whose stubs all lay on
   one side of its metal4 spine ended short of it. Fix: every track spans
   its spine.
+- **Layout behind the schematic.** After the OTA was resized, LVS found the
+  compensation capacitor's units at 30 um where the schematic has nine of
+  24 um, and four zero-resistor units a side where it has six. The sizes
+  were literals in the script. Fix: every MIM size and unit count is a
+  variable at the top of the script's section.
 - **Magic's own commands shadowed.** Script procedures named `snap` and
   `string` hid Magic's `snap`, which the kit's generators call, and Tcl's
   `string`. Fix: both renamed.
