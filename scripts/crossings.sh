@@ -19,6 +19,8 @@ benches="startup transconductor divider loops function"
 # the keeper is weakest hot and fast at the low supply
 extra_ff_105C_1v62="powerdown wakeup"
 
+# --report prints the table again from the runs already in build/crossings
+if [ "${1:-}" != --report ]; then
 rm -rf "$out" && mkdir -p "$out"
 for corner in $corners; do
   list=$benches
@@ -38,13 +40,14 @@ run_one() {
 }
 export -f run_one
 xargs -P "$jobs" -L 1 bash -c 'run_one "$0" "$1"' < "$out/runs"
+fi
 
 echo "| Corner | Bench | signoff sim |"
 echo "|---|---|---|"
 status=0
 while read -r corner bench; do
   folder=$out/$corner/$bench
-  lines=$(grep -E "^row |ERROR|: error" "$folder.log" | sed 's/|/\\|/g')
+  lines=$(grep -E "^row |ERROR|: error:" "$folder.log" | sed 's/|/\\|/g')
   if [ -z "$lines" ]; then
     lines="no row line printed (exit $(cat "$folder.exit"))"
   fi
