@@ -10,7 +10,7 @@ module crila_sequencer (
   output logic ready
 );
 
-  localparam logic [3:0] CM_COUNT    = 4'd5;
+  localparam logic [3:0] CM_COUNT    = 4'd3;
   localparam logic [3:0] READY_COUNT = 4'd11;
 
   logic       sync_first;

@@ -76,6 +76,15 @@ the fix. Figures are from schematic runs unless an entry says otherwise.
   gmin and source steps, rshunt or KLU. Fix: the loops bench sets gmin to
   1e-15, and every code at ss then converges without a fallback.
 
+- **Wake-up common mode past 10 mV on the extracted core.** The
+  extraction's wiring slowed the common-mode loop, and at ss the output
+  common mode was still 11.4 mV low when ready rose with the pins 50 mV
+  high, though 2.5 mV 3 us later (clean-clone `signoff run`). Fix: the
+  sequencer raises cm_en 4 cycles after bias_en instead of 6, and ready 8
+  cycles after cm_en, so ready keeps its time (13.5 us after pd falls) and
+  the loop has 2 us more to settle. The bias settles within 0.5 us of
+  bias_en at every crossing. The worst start at ss then reads 6.0 mV.
+
 ## Power-down and keeper
 
 - **vcm_in 132 mV high in power-down at ff.** At ff, 105 C, 1.98 V about
