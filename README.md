@@ -44,37 +44,54 @@ block and the transconductor are simulated from their schematics.
 
 ## Results
 
-All figures are from the schematic, run by `signoff run signoff/crila.toml`
-on 2026-12-22 (the run that `make check` makes, in a clean clone). Every
-transistor row is met at every corner; the rows still open (the model, the
-sequencer's own bench and the OpenROAD flow) stand in `signoff/pending`.
+All figures are from `signoff run signoff/crila.toml` and `signoff run
+signoff/crila_core.toml` on 2026-12-23, the run that `make check` makes in a
+clean clone (exit 0, 4 min 28 s). The source column says what was
+simulated. "Extracted core" means the core is Magic's extraction of its
+layout (capacitance only), with the bias block and the transconductor from
+their schematics; signoff's own table labels these rows "on the schematic",
+but its run folder holds the core as the extraction. Every transistor row
+is met at every corner. The rows still open (the model, the sequencer's
+own bench and the OpenROAD flow) stand in `signoff/pending`.
 
-| Row | Limit | tt 27 C 1.80 V | ss -40 C 1.62 V | ff 105 C 1.98 V |
-|---|---|---|---|---|
-| gain error, code 1 | +/-1 dB | 0.017 dB | -0.064 dB | -0.118 dB |
-| gain error, code 7 | +/-1 dB | 0.017 dB | -0.050 dB | -0.102 dB |
-| mute (code 0 / code 7) | 1 % | 1.7e-7 % | 2.5e-7 % | 1.6e-7 % |
-| quadrature leak | 1 % | 0.065 % | 0.069 % | 0.053 % |
-| offset, 3 sigma of 30 samples | +/-10 mV | -5.86 mV to +5.64 mV | - | - |
-| dm loop margin | 55 deg | 89.1 deg | 86.3 deg | 88.3 deg |
-| cm loop margin | 55 deg | 59.5 deg | 59.8 deg | 58.0 deg |
-| boost loop margin | 55 deg | 89.0 deg | 92.2 deg | 85.5 deg |
-| active power | 0.6 mW | 0.366 mW | - | - |
-| power-down current | 1 uA | - | - | 0.75 uA |
-| bias start-up | 5 us | 0.24 us | 0.29 us | 0.25 us |
-| wake-up to ready | 20 us | 13.50 us | 13.50 us | 13.50 us |
-| wake-up common mode | 10 mV | 2.1 mV | 5.2 mV | 3.0 mV |
-| function (code 7, Rs 15.557 kOhm) | +/-1 dB | 0.023 dB | -0.044 dB | -0.277 dB |
-| divider at +/-3.2 uA (project row) | 2 % | 0.22 % | 0.99 % | 0.10 % |
-| transconductor PMOS headroom (project row) | 50 mV | 494 mV | 214 mV | 779 mV |
-| transconductor M1 headroom (project row) | 50 mV | 138 mV | 170 mV | 102 mV |
+| Row | Limit | Source | tt 27 C 1.80 V | ss -40 C 1.62 V | ff 105 C 1.98 V |
+|---|---|---|---|---|---|
+| gain error, code 1 | +/-1 dB | extracted core | 0.016 dB | -0.067 dB | 0.011 dB |
+| gain error, code 7 | +/-1 dB | extracted core | 0.022 dB | -0.048 dB | 0.013 dB |
+| mute (code 0 / code 7) | 1 % | extracted core | 1.4e-7 % | 2.6e-7 % | 6.9e-8 % |
+| quadrature leak | 1 % | extracted core | 0.068 % | 0.088 % | 0.053 % |
+| offset, 3 sigma of 30 samples | +/-10 mV | extracted core | -2.81 mV to +3.05 mV | - | - |
+| dm loop margin | 55 deg | extracted core | 94.3 deg | 92.6 deg | 92.1 deg |
+| cm loop margin | 55 deg | extracted core | 61.3 deg | 62.6 deg | 58.7 deg |
+| boost loop margin | 55 deg | schematic | 88.2 deg | 91.8 deg | 84.2 deg |
+| active power | 0.6 mW | extracted core | 0.366 mW | - | - |
+| power-down current | 1 uA | extracted core | - | - | 0.76 uA |
+| bias start-up | 5 us | schematic | 0.24 us | 0.29 us | 0.25 us |
+| wake-up to ready | 20 us | extracted core | 14 us | 14 us | 14 us |
+| wake-up common mode | 10 mV | extracted core | 0.8 mV | 6.0 mV | 3.1 mV |
+| function (code 7, Rs 15.557 kOhm) | +/-1 dB | extracted core | 0.022 dB | -0.048 dB | -0.004 dB |
+| core alone, code 7 | +/-1 dB | extracted core | -0.008 dB | 0.819 dB | -0.949 dB |
+| divider at +/-3.2 uA (project row) | 2 % | schematic | 0.22 % | 0.99 % | 0.10 % |
+| transconductor PMOS headroom (project row) | 50 mV | schematic | 494 mV | 214 mV | 779 mV |
+| transconductor M1 headroom (project row) | 50 mV | schematic | 138 mV | 170 mV | 102 mV |
 
-The sequencer's kit flops on transistors counted wrongly under ngspice's
-coarse time steps, so in every macro bench the sequencer's RTL runs as
-logic inside ngspice (d_cosim with a Verilator build), behind kit buffer
-cells on transistors at each pin and enable; see `doc/failures.md`. Its
-timing is to be signed off by the OpenROAD flow. The real-number model, the
-sequencer's own bench and the OpenROAD flow are not built yet.
+The wake-up time is 14 us at the fifth start, whose long steps while pd is
+high round ready's edge to the next half microsecond; the other starts read
+13.50 us. The core alone is judged against the nominal 100 kOhm of Rf, so
+it follows the resistor corner (high at ss, low at ff), and its ff figure
+sits 0.05 dB inside the limit. The drawn core is 232 x 476 um (110,543
+um2) with 7.77 pF of extracted wiring capacitance, and passes DRC, LVS and
+the planted layout fault (a missing via3 on every MIM top plate, caught by
+LVS). The planted divider fault is caught by divider_full_current.
+
+The sequencer's RTL runs as logic inside ngspice (d_cosim with a Verilator
+build), behind kit buffer cells on transistors at each pin and enable; see
+`doc/failures.md`. It raises bias_en two cycles after pd falls, cm_en 4
+cycles later and ready 8 cycles after cm_en. Its timing is to be signed off
+by the OpenROAD flow. The real-number model, the sequencer's own bench and
+the OpenROAD flow are not built yet.
+
+![Core layout](doc/crila_core_layout.png)
 
 ## Use
 
@@ -96,7 +113,8 @@ make crossings    # each block's shortest bench at the crossing corners,
 After the supplies first come up, pd must stay high for at least 2 s. In
 power-down a switch in each input half ties the pin to vcm_in, and the
 keeper charges the two 100 nF coupling capacitors to within 26 mV of VDD/2
-at the slow corner in that time (wakeup bench, fifth start).
+in that time at the slow corner and 13 mV at the fast corner (wakeup bench,
+fifth start, clean-clone run with the extracted core).
 
 `.ci/run` installs what it uses and calls `make check`.
 
@@ -120,6 +138,38 @@ simulate those blocks from their schematics, with the wire loads and MIM
 bottom plates of `loads/` placed beside them on their inner nets;
 `tests/loads_paths.py` fails if a load lands on no net or a drawn block is
 simulated from its schematic without its loads.
+
+## Layout
+
+`scripts/draw_core.tcl` places the kit's generated devices and wires them
+by explicit coordinates, with metal2 stubs to one metal3 track per net
+beside each row and a metal4 spine for every net that leaves its row. The
+two dividers share one PMOS and one NMOS row in common centroid, with a
+dummy at each end; the OTA's input pair and folding sources are in common
+centroid, and each MIM array interleaves its p and n units. Every row has
+its tap ring, and every port is labelled on metal4 in the top cell.
+`scripts/plot_layout.py` draws `doc/crila_core_layout.png` from the GDS.
+
+Wall time of each bench at each corner, one ngspice thread a run (the
+clean-clone run above, with signoff running its runs side by side on an
+8-core machine):
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| gain | 61 s | 62 s | 59 s |
+| quadrature | 32 s | 36 s | 31 s |
+| offset (30 samples, tt only) | 13 to 17 s each | - | - |
+| loops | 136 s | 23 s | 33 s |
+| power (tt only) | 16 s | - | - |
+| powerdown (ff only) | - | - | 2 s |
+| startup | 2 s | 2 s | 3 s |
+| wakeup | 92 s | 71 s | 67 s |
+| function | 15 s | 20 s | 16 s |
+| divider | 1 s | under 1 s | 1 s |
+| transconductor | 3 s | 4 s | 4 s |
+
+The macro's spec check took 231 s of the run; the core's configuration,
+with its DRC, LVS, extraction, core bench and layout fault, about 45 s.
 
 ## Layout
 
