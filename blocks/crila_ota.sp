@@ -175,7 +175,7 @@ xmcca    vctrl vcm   cma    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
 xmccb    dcm   vcm   cmb    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmcmd    dcm   dcm   pcm  vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ weak so dcm sits near the sinks' gate, short for a mirror pole near 20 MHz
++ ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ weak so dcm sits near the sinks' gate, short for a mirror pole estimated near 20 MHz
 xmcmm    vctrl dcm   pcm  vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmcmt    tailcm nbias tailsw vss sky130_fd_pr__nfet_01v8 w=2 l=4
@@ -193,7 +193,7 @@ xmccm_p  vccm  ibn_ota vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=20
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmccm_n  vccm  vccm    vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ NMOS unit, sits at nbias
-xrcm     vctrl rcm1 vss sky130_fd_pr__res_high_po w=0.69 l=213   $ 100 kOhm, 600 kHz common-mode crossing
+xrcm     vctrl rcm1 vss sky130_fd_pr__res_high_po w=0.69 l=213   $ 100 kOhm, common-mode crossing 0.4 to 0.6 MHz
 xccm1    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24       $ 1.15 pF unit, nine make 10.4 pF, zero near 150 kHz
 xccm2    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 xccm3    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24

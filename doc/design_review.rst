@@ -242,7 +242,10 @@ read line by line. The table lists the ten findings.
      - A 16 kOhm Miller zero resistor, Ccm of 10.4 pF and a lighter CMFB
        mirror.
      - cm_loop row on the extracted core at every corner and at the
-       crossings.
+       crossings: 58.7 deg at ff, 61.3 deg at tt and 62.6 deg at ss
+       (clean-clone run), short of the 62 deg aimed for at ff and tt, and
+       54.3 deg at the ss crossing with res and cap low; both stand open
+       in signoff/pending.
 
 5 Review of the plan for corners, layout and the model
 ======================================================
