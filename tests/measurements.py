@@ -27,6 +27,9 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 EXPECT_VALUE = re.compile(r"^\*\s*expect:\s*(\w+)\s*=\s*(\S+)\s*\+-\s*(\S+)\s*$")
 EXPECT_ABSENT = re.compile(r"^\*\s*expect:\s*no\s+(\w+)\s*$")
 BENCH = re.compile(r"^\*\s*bench:\s*(\w+)\s*$")
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
+ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
+CASE_INCLUDE = re.compile(r"^\.include\s+(tests/cases/\S+)\s*$", re.IGNORECASE)
 
 
 class CaseError(Exception):
@@ -53,8 +56,41 @@ def read_case(path):
     return bench, values, absent
 
 
-def stand_in_lines(case):
-    return [f".include {STAND_IN}", f".include {case}"]
+def stand_in_text(case):
+    """The stand-ins, less every subcircuit that the case defines itself or
+    includes from tests/cases.
+
+    ngspice keeps the first of two definitions, so a case that brings its own
+    stand-in for a block (with device-level inner nodes, say) must replace the
+    shared one rather than follow it.
+    """
+    lines = case.read_text().splitlines()
+    for line in list(lines):
+        if match := CASE_INCLUDE.match(line.strip()):
+            included = ROOT / match.group(1)
+            if not included.is_file():
+                raise CaseError(f"no file {match.group(1)}")
+            lines += included.read_text().splitlines()
+    own = {m.group(1).lower() for line in lines if (m := SUBCKT.match(line.strip()))}
+    kept = []
+    skipping = False
+    for line in STAND_IN.read_text().splitlines():
+        match = SUBCKT.match(line.strip())
+        if match and match.group(1).lower() in own:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        elif ENDS.match(line.strip()):
+            skipping = False
+    if skipping:
+        raise CaseError(f"unterminated subcircuit in {STAND_IN.name}")
+    return "\n".join(kept) + "\n"
+
+
+def stand_in_lines(case, work):
+    stand_in = Path(work) / STAND_IN.name
+    stand_in.write_text(stand_in_text(case))
+    return [f".include {stand_in}", f".include {case}"]
 
 
 def without_loads(lines):
@@ -72,7 +108,7 @@ def without_loads(lines):
     return kept
 
 
-def build_deck(bench, case):
+def build_deck(bench, case, work):
     deck = ROOT / "benches" / f"{bench}.sp"
     if not deck.is_file():
         raise CaseError(f"no bench deck {deck.relative_to(ROOT)}")
@@ -83,7 +119,7 @@ def build_deck(bench, case):
         if PINS_INCLUDE.match(line):
             pins = (ROOT / "benches" / "macro_pins.sp").read_text().splitlines()
             kept = [p for p in pins if not REAL_INCLUDE.match(p)]
-            out += kept + stand_in_lines(case)
+            out += kept + stand_in_lines(case, work)
             swapped = True
         elif REAL_INCLUDE.match(line):
             continue
@@ -91,7 +127,7 @@ def build_deck(bench, case):
             out.append(line)
     if not swapped:
         title_end = 2
-        out[title_end:title_end] = stand_in_lines(case)
+        out[title_end:title_end] = stand_in_lines(case, work)
     return "\n".join(out) + "\n"
 
 
@@ -99,7 +135,7 @@ def run_case(case):
     bench, values, absent = read_case(case)
     with tempfile.TemporaryDirectory(prefix="crila_measure_") as work:
         deck = Path(work) / "deck.sp"
-        deck.write_text(build_deck(bench, case))
+        deck.write_text(build_deck(bench, case, work))
         try:
             result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True,
                                     text=True, timeout=TIMEOUT_S)
