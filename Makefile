@@ -48,6 +48,7 @@ function: sequencer layout
 test:
 	$(PYTHON) tests/measurements.py
 	$(PYTHON) tests/loads_paths.py
+	$(PYTHON) tests/model_figures.py
 
 # Shortest bench of each block at the crossing corners, outside CI
 crossings: sequencer
