@@ -244,6 +244,11 @@ foreach code 0 1 2 3 4 5 6 7
   let cm_phase = 180 / pi * cph(cm_t)
   let dm_phase = dm_phase - 360 * floor((dm_phase[0] + 270) / 360)
   let cm_phase = cm_phase - 360 * floor((cm_phase[0] + 270) / 360)
+
+  * code 7 loop gains for the datasheet's plot
+  if $code = 7
+    wrdata loops_code7.dat dm_db dm_phase cm_db cm_phase
+  end
   let dm_dc_db = dm_db[0]
   let cm_dc_db = cm_db[0]
   let dm_fu = -1

@@ -143,6 +143,11 @@ foreach start 1 2 3 4 5
   end
   echo "start $start: ready_us $&ready_us cm_error_mv $&cm_mv"
 
+  * first start's waveforms for the datasheet's plot
+  if $start = 1
+    wrdata wakeup_start1.dat common_mode v(ready) v(xdut.cm_en) v(pd)
+  end
+
   * pins at wake-up after the first power-up
   if $start = 5
     let pins = (v(inp) + v(inn)) / 2 - supply / 2

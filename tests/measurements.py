@@ -136,8 +136,13 @@ def run_case(case):
     with tempfile.TemporaryDirectory(prefix="crila_measure_") as work:
         deck = Path(work) / "deck.sp"
         deck.write_text(build_deck(bench, case, work))
+        # The deck runs in the scratch folder, so files that a bench writes
+        # (plot data) stay out of the project; paths relative to the project
+        # reach it through links.
+        for folder in ("benches", "blocks", "loads", "tests"):
+            (Path(work) / folder).symlink_to(ROOT / folder)
         try:
-            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True,
+            result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True,
                                     text=True, timeout=TIMEOUT_S)
         except subprocess.TimeoutExpired:
             return [f"timed out after {TIMEOUT_S} s"]
