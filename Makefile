@@ -49,10 +49,17 @@ test:
 	$(PYTHON) tests/measurements.py
 	$(PYTHON) tests/loads_paths.py
 	$(PYTHON) tests/model_figures.py
+	bash tests/sequencer.sh
 
 # Shortest bench of each block at the crossing corners, outside CI
 crossings: sequencer
 	bash scripts/crossings.sh
+
+# Sequencer through the OpenROAD flow and its gate-level bench, alone
+.PHONY: flow
+flow:
+	rm -rf $(BUILD)/flow
+	$(SIGNOFF) sim signoff/crila.toml flow --out $(BUILD)/flow
 
 # Whole sign-off of each configuration; signoff exits 1 on FAIL, 2 on ERROR
 signoff: sequencer layout
