@@ -174,12 +174,12 @@ xmcca    vctrl vcm   cma    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58                  $ weak inversion, holds both pair drains 0.2 V above the tail
 xmccb    dcm   vcm   cmb    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcmd    dcm   dcm   pcm  vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ weak so dcm sits near the sinks' gate, short for a mirror pole estimated near 20 MHz
-xmcmm    vctrl dcm   pcm  vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4
+xmcmd    dcm   dcm   pcm  vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2
++ ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ weak so dcm sits near the sinks' gate, short so the mirror pole costs under 1 deg of common-mode margin
+xmcmm    vctrl dcm   pcm  vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmcmt    tailcm nbias tailsw vss sky130_fd_pr__nfet_01v8 w=2 l=4
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ 1.25 uA
+xmcmt    tailcm nbias tailsw vss sky130_fd_pr__nfet_01v8 w=4 l=4
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ 2.5 uA, for a control-node pole and mirror pole well above the crossing
 xmcmen   tailsw cm_en vss    vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                    $ idles the amplifier in preset so the compensation network keeps its charge
 
@@ -193,16 +193,16 @@ xmccm_p  vccm  ibn_ota vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=20
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmccm_n  vccm  vccm    vss  vss  sky130_fd_pr__nfet_01v8 w=4 l=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ NMOS unit, sits at nbias
-xrcm     vctrl rcm1 vss sky130_fd_pr__res_high_po w=0.69 l=213   $ 100 kOhm, common-mode crossing 0.4 to 0.6 MHz
-xccm1    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24       $ 1.15 pF unit, nine make 10.4 pF, zero near 150 kHz
-xccm2    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xccm3    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xccm4    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xccm5    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xccm6    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xccm7    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xccm8    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xccm9    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xrcm     vctrl rcm1 vss sky130_fd_pr__res_high_po w=0.69 l=150   $ 70 kOhm, common-mode crossing 0.5 to 0.7 MHz
+xccm1    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=30 l=30       $ 1.8 pF unit, nine make 16.2 pF, zero near 140 kHz
+xccm2    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm3    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm4    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm5    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm6    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm7    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm8    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm9    rcm1  vccm sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * preset switches
 * Preset (bias_en high, cm_en low) holds both loops open. The cascodes are

@@ -64,5 +64,5 @@ cb_outp      outp      vss 55.5f   $ 4 x (27.5 x 27.5 x 12.37 aF + 110 x 40.99 a
 cb_outn      outn      vss 55.5f
 cb_senp      senp      vss 26.9f   $ 2 x (27 x 27 x 12.37 aF + 108 x 40.99 aF)
 cb_senn      senn      vss 26.9f
-cb_vccm      vccm      vss 99.5f   $ 9 x (24 x 24 x 12.37 aF + 96 x 40.99 aF)
+cb_vccm      vccm      vss 144.5f  $ 9 x (30 x 30 x 12.37 aF + 120 x 40.99 aF)
 .ends crila_ota_loads

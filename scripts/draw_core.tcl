@@ -493,8 +493,8 @@ set cascode_n      {nfet_01v8 8 1 2}
 set cm_switch      {pfet_01v8 2 1 1}
 set cm_pair        {nfet_01v8_lvt 4 16 1}
 set cm_cascode     {nfet_01v8_lvt 4 0.5 2}
-set cm_mirror      {pfet_01v8_lvt 0.5 4 1}
-set cm_tail        {nfet_01v8 2 4 1}
+set cm_mirror      {pfet_01v8_lvt 0.5 2 1}
+set cm_tail        {nfet_01v8 4 4 1}
 set cm_enable      {nfet_01v8 2 0.5 1}
 set output_n       {nfet_01v8_lvt 5 0.5 4}
 set output_p       {pfet_01v8_lvt 6 2 4}
@@ -607,7 +607,7 @@ set mims_in_row 5
 set cf_side     22.4
 set cs_side     27
 set cc_side     27.5
-set ccm_side    24
+set ccm_side    30
 set ccm_units   9
 
 # {w l first second}
@@ -620,7 +620,7 @@ set long_resistors {
     0.69 215 rsp1     vcms
     0.69 215 outn     rsn1
     0.69 215 rsn1     vcms
-    0.69 213 vctrl    rcm1
+    0.69 150 vctrl    rcm1
 }
 
 # {side top bottom}, p and n sides of each pair as A B B A
