@@ -92,8 +92,8 @@ cfiltn   filtn 0 100n
 + v(xcore.xota_nbias)=0.71 v(xcore.xota_stagep)=0.60 v(xcore.xota_stagen)=0.60
 + v(xcore.xota_zp)=0.60 v(xcore.xota_zn)=0.60 v(xcore.xota_foldp)=1.26
 + v(xcore.xota_foldn)=1.26 v(xcore.xota_tail)=0.29 v(xcore.xota_sinkp)=0.18
-+ v(xcore.xota_sinkn)=0.18 v(xcore.xota_cma)=0.25 v(xcore.xota_cmb)=0.24
-+ v(xcore.xota_tailcm)=0.14 v(xcore.xota_dcm)=0.63 v(xcore.xota_vcms)=0.81
++ v(xcore.xota_sinkn)=0.18 v(xcore.xota_cma)=0.27 v(xcore.xota_cmb)=0.27
++ v(xcore.xota_tailcm)=0.19 v(xcore.xota_dcm)=0.65 v(xcore.xota_vcms)=0.81
 + v(xcore.xota_vbn2)=0.63 v(xcore.xota_vbp2)=0.74 v(xcore.xota_vbpc)=0.40
 + v(xcore.xota_vbnc)=0.83
 .nodeset v(xbias.vbn)=0.55 v(xbias.vbp)=0.84 v(xbiasl.vbn)=0.55 v(xbiasl.vbp)=0.84
@@ -125,18 +125,6 @@ cw_vcpl vcpl 0 20f
 
 vprobe  drainl_p sensel_p dc 0 ac 0
 iprobe  0        drainl_p dc 0 ac 0
-
-* The copy's pins and vcm_inl sit on 100 nF, so a transient operating point
-* leaves them near 0 V. Without these guesses the solver failed every
-* homotopy at ss, -40 C, 1.62 V with res and cap low, and at tt, -40 C.
-.nodeset v(vcm_inl)={vdd/2} v(pinl_p)={vdd/2} v(pinl_n)={vdd/2} v(outl_p)={vdd/2}
-+ v(outl_n)={vdd/2} v(sourcel_p)={vdd/2-0.47} v(sourcel_n)={vdd/2-0.47}
-+ v(drainl_p)={vdd/2+0.2} v(drainl_n)={vdd/2+0.2} v(sensel_p)={vdd/2+0.2}
-* inside the halves, plain numbers from a converged operating point at ss
-.nodeset v(xlplus.mid)=0.46 v(xlminus.mid)=0.46 v(xlplus.lift)=0.46
-+ v(xlminus.lift)=0.46 v(xlplus.shift)=0.30 v(xlminus.shift)=0.30
-+ v(xlplus.cascode)=0.29 v(xlminus.cascode)=0.29 v(xlplus.gate)=0.55
-+ v(xlminus.gate)=0.55
 
 * At -40 C the bias block's keeper strings carry far less than a pA, so their
 * nodes conduct less than the default gmin, and gmin stepping then failed at

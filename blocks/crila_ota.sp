@@ -175,7 +175,7 @@ xmcca    vctrl vcm   cma    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
 xmccb    dcm   vcm   cmb    vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmcmd    dcm   dcm   pcm  vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ weak so dcm sits near the sinks' gate, short so the mirror pole costs under 1 deg of common-mode margin
++ ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ weak so dcm sits near the sinks' gate, short for a fast mirror pole
 xmcmm    vctrl dcm   pcm  vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmcmt    tailcm nbias tailsw vss sky130_fd_pr__nfet_01v8 w=4 l=4
