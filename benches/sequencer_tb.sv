@@ -8,7 +8,7 @@ module sequencer_tb;
   // Expected timing, in rising clock edges after pd falls
   localparam int BIAS_EDGES  = 2;
   localparam int CM_EDGES    = BIAS_EDGES + 4;
-  localparam int READY_EDGES = CM_EDGES + 8;
+  localparam int READY_EDGES = CM_EDGES + 10;
   localparam int LAST_EDGE   = READY_EDGES + 3;
 
   // Clock and check times

@@ -58,10 +58,10 @@ expect_error() {
 # ---------------------------------------------------------------------------
 expect rtl/crila_sequencer.sv "failures = 0" "reset_unknowns = 0"
 
-# ready at edge 13 fails the two checks of that edge in each of the 87
+# ready at edge 15 fails the two checks of that edge in each of the 95
 # wake-ups that clock through it, and the five checks of each of the three
-# clock stops there: 2 x 87 + 3 x 5.
-expect tests/cases/sequencer_ready_early.sv "failures = 189" "reset_unknowns = 0"
+# clock stops there: 2 x 95 + 3 x 5.
+expect tests/cases/sequencer_ready_early.sv "failures = 205" "reset_unknowns = 0"
 
 # ready is unknown once, when pd has risen and no clock has come yet.
 expect tests/cases/sequencer_ready_unreset.sv "reset_unknowns = 1"

@@ -11,7 +11,7 @@ module crila_sequencer (
 );
 
   localparam logic [3:0] CM_COUNT    = 4'd3;
-  localparam logic [3:0] READY_COUNT = 4'd11;
+  localparam logic [3:0] READY_COUNT = 4'd13;
 
   logic       sync_first;
   logic       sync_second;
