@@ -90,8 +90,10 @@ The table lists the ten findings of the first review.
      - Moderate
      - Every flop is cleared asynchronously by pd; pd must be high while the
        supplies ramp.
-     - Sequencer self-checking bench and reset test (not built yet, listed
-       in signoff/pending).
+     - sequencer bench: the self-checking testbench (a pd pulse shorter
+       than a clock from every state, the clock stopped mid-sequence, pd in
+       every state) and the reset test in Icarus; the same testbench on the
+       OpenROAD flow's final netlist (row sequencer_gate_level).
    * - R8
      - At code 0 the dumps join only each other, so the DC sources'
        common-mode mismatch drives the transconductor outputs to a rail.
@@ -234,8 +236,8 @@ read line by line. The table lists the ten findings.
        read up to 0.81 % low.
      - Moderate
      - None in the circuit; the model must carry the input resistance.
-     - The model's Rs recovery row (not built yet, listed in
-       signoff/pending).
+     - model bench, row rs_recovery: the model carries the measured Rb, and
+       Rs is recovered with the nominal 1 MOhm loading corrected.
    * - V10
      - The common-mode loop had 58.0 deg at ff against 55 deg.
      - Moderate
@@ -288,8 +290,9 @@ work.
      - Serious
      - The model's fault will be a slip in the level above, or the model
        gets a project row of its own.
-     - The model's planted fault (not built yet, listed in
-       signoff/pending).
+     - The planted fault transconductor_outputs_crossed (the transconductor
+       outputs crossed into the core in the macro's wiring), caught by
+       model_agreement at about 200 %.
    * - W4
      - The keeper is weakest at ff, 105 C, 1.62 V, and no run tried it.
      - Moderate

@@ -85,6 +85,37 @@ the fix. Figures are from schematic runs unless an entry says otherwise.
   the loop has 2 us more to settle. The bias settles within 0.5 us of
   bias_en at every crossing. The worst start at ss then reads 6.0 mV.
 
+- **Common-mode margin set by the CMFB amplifier, not the pads.** On the
+  extracted core the common-mode loop read 58.7 deg at ff. Hand runs of the
+  loops deck on edited copies of the extraction at ff showed that 300 fF
+  more on the control node cost 6.5 deg, 100 fF on the mirror node 3.5 deg
+  and 1 pF on the sense node 3.4 deg, while halving the pads gained only
+  1.9 deg. Cause: the pole of Rcm against the control node, the mirror
+  pole and the sense node's capacitance. Fix: CMFB tail 2.5 uA (4/4),
+  mirror 0.5/2, Rcm 70 kOhm and Ccm of nine 30 um units (16.2 pF), so the
+  zero stays near 140 kHz. The margin went to 68.6 deg at ff, 71.7 at tt
+  and 73.2 at ss (`signoff sim`, extracted core).
+- **Wake-up common mode after the larger Ccm.** With 16.2 pF the common
+  mode settles more slowly, and the wakeup bench read 9.47 mV at ss (start
+  with the pins 50 mV away) against the 10 mV limit, where it had read
+  6.0 mV. Fix: ready rises 10 cycles after cm_en instead of 8 (15.5 us
+  after pd falls), and the same start reads 4.33 mV (`signoff sim`
+  wakeup at ss, extracted core). At ff every start reads about 5.4 mV,
+  which does not settle further; a static error of the shorter mirror is
+  the likely cause, not tested.
+- **Operating point of the loops bench lost at -40 C after re-extraction.**
+  With the same devices on the new extraction, the loops bench needed gmin
+  stepping at ff and tt and fell back to a transient operating point at
+  every -40 C crossing. Cause: the transconductor copy that opens the
+  boost loop had its pins on 100 nF, which a transient operating point
+  leaves near 0 V. Node guesses written as expressions cured most corners
+  but stop ngspice on the known-answer stand-ins, which lack those nodes;
+  plain-number guesses, guesses on the keeper strings, pivtol, pivrel,
+  KLU, itl1, gmin of 1e-12 and 1e-14, vntol and abstol did not cure it.
+  Fix: the copy's pins and load returns sit on a bench source at VDD/2, as
+  in the transconductor bench, and every crossing at -40 C now gives its
+  figures (doc/crossings.md).
+
 ## Power-down and keeper
 
 - **vcm_in 132 mV high in power-down at ff.** At ff, 105 C, 1.98 V about
@@ -214,3 +245,40 @@ the drawn checks of `signoff run signoff/crila_core.toml`.
   most of the failures, but 12 of 35 operating points at ff still need
   source stepping, and the bench takes about 2 min at ff against 52 s
   before (`signoff sim`, schematic). Not yet mended.
+
+## Model bench
+
+- **Core run without a time point in its supply window.** The model
+  bench's core run failed at ss and ff with "meas avg out of interval",
+  because a 3 us window for the supply current held no time point at a
+  5 us maximum step. Fix: every window ends on a breakpoint of the bench's
+  sources.
+- **Output resistance read 8 MOhm on a 10 MOhm stand-in.** ngspice's
+  `meas avg` cuts a window whose edges are not time points, so the 1 kHz
+  signal leaked into the 4 nA step that measures the transconductor's
+  output resistance. Fix: the held outputs are stepped apart, together and
+  apart again before the sine starts, so a slow drift cancels, and a
+  window-mark source puts time points on the edges. Other benches were
+  not checked for the same truncation.
+- **`tran` with an expression for its stop time.** `tran 1u {expr}` in a
+  control block stopped with "TSTOP is invalid" and every figure came out
+  empty. Fix: the stop time is a vector, passed as `$&t_stop`.
+- **The sequencer's library not found in a command bench.** signoff
+  replaces `$ROOT` in plain decks only, so in the model bench's own decks
+  d_cosim looked for `$ROOT/build/...`, failed, and ngspice went on with
+  the logic stuck at 0. Fix: the bench makes a link named `$ROOT` to the
+  project in its run folder, and fails on any "cannot open", "failed" or
+  "error" line of a run's log.
+
+## Sequencer bench and flow
+
+- **False failures from a race in the testbench.** A pd pulse ended
+  exactly on a rising clock edge, so the bench read that edge inconsistently
+  and reported 108 failures on correct RTL. Fix: every pd change sits a
+  quarter period from any clock edge.
+- **Route report lines not read.** The reader of the detailed router's DRC
+  report rejected its tab-indented lines. The known-answer case caught it
+  before a real run. Fix: leading tabs are allowed.
+- **A failed count printed as empty.** `set -e` does not stop on a failed
+  `$(...)` inside `echo`. Fix: every count is assigned to a variable
+  before it is printed.
