@@ -101,21 +101,24 @@ cfiltn   filtn 0 100n
 * ---------------------------------------------------------------------------
 * Transconductor boost loop
 * ---------------------------------------------------------------------------
-* Pins and load returns sit on a bench source at VDD/2, as in the
-* transconductor bench, and each output is loaded by a 16 kOhm string in
-* place of the ladder. The pins are thus AC ground without the pin table's
-* 100 nF, which a transient operating point (the fallback at -40 C) left
-* near 0 V. The second bias block still sinks the copy's bias current.
+* Pins biased from the second bias block's vcm_in; each output loaded by a
+* 16 kOhm string in place of the ladder.
 
 xlbias  vdda 0 ibn_gml bias_en vbnl en_bl vcpl crila_transconductor_bias
-vmidl   midl 0 {vdd/2}
-xlplus  vdda 0 midl midl sourcel_p drainl_p sensel_p ibn_gml vbnl vcpl en_bl outl_p
+xlplus  vdda 0 pinl_p vcm_inl sourcel_p drainl_p sensel_p ibn_gml vbnl vcpl en_bl outl_p
 + crila_transconductor_half
-xlminus vdda 0 midl midl sourcel_n drainl_n drainl_n ibn_gml vbnl vcpl en_bl outl_n
+xlminus vdda 0 pinl_n vcm_inl sourcel_n drainl_n drainl_n ibn_gml vbnl vcpl en_bl outl_n
 + crila_transconductor_half
 xlrdeg  sourcel_p sourcel_n 0 sky130_fd_pr__res_high_po w=1.41 l=7.47
-xlloadp outl_p midl 0 sky130_fd_pr__res_high_po w=1.41 l=69.8
-xlloadn outl_n midl 0 sky130_fd_pr__res_high_po w=1.41 l=69.8
+xlloadp outl_p vcm_inl 0 sky130_fd_pr__res_high_po w=1.41 l=69.8
+xlloadn outl_n vcm_inl 0 sky130_fd_pr__res_high_po w=1.41 l=69.8
+* The pins are held at AC ground by the pin table's coupling capacitors, and
+* the loads return to an AC ground as the ladder does into the TIA's virtual
+* ground; without it, signal current into the bias block's vcm_in would move
+* the pins and close a second loop that the macro does not have.
+ccplpl  pinl_p  0 100n
+ccplnl  pinl_n  0 100n
+cretl   vcm_inl 0 100n
 cw_vbnl vbnl 0 20f
 cw_en_bl en_bl 0 10f
 cw_vcpl vcpl 0 20f

@@ -112,9 +112,11 @@ the fix. Figures are from schematic runs unless an entry says otherwise.
   but stop ngspice on the known-answer stand-ins, which lack those nodes;
   plain-number guesses, guesses on the keeper strings, pivtol, pivrel,
   KLU, itl1, gmin of 1e-12 and 1e-14, vntol and abstol did not cure it.
-  Fix: the copy's pins and load returns sit on a bench source at VDD/2, as
-  in the transconductor bench, and every crossing at -40 C now gives its
-  figures (doc/crossings.md).
+  Putting the copy's pins and load returns on a bench source at VDD/2
+  gave figures at every crossing at -40 C but moved the fallback to code 0
+  and the boost loop at ss_n40C_1v62 of the specification, and 100 pF in
+  place of the copy's 100 nF did not reach the crossings. Not mended; the
+  trials are listed in doc/crossings.md and the item in signoff/pending.
 
 ## Power-down and keeper
 
