@@ -19,19 +19,20 @@ CRILA noise: transconductor and core densities for the input noise estimate
 .include blocks/crila_core.sp
 
 * ---------------------------------------------------------------------------
-* Transconductor, pins through the 100 nF coupling
+* Transconductor, pins driven at VDD/2
 * ---------------------------------------------------------------------------
-* Each output is read as its current into a 16 kOhm ladder stand-in, through
-* a noiseless transresistance of 1 Ohm.
+* The pins are driven straight from the sources, as in the transconductor
+* bench. Through the 100 nF coupling a fallback operating point left them
+* near 0 V at ff, and the coupling shorts Rb's noise at 1 kHz in any case.
+* Each output is read as its current into a 16 kOhm ladder stand-in,
+* through a noiseless transresistance of 1 Ohm.
 
 vsupply_gm vdd_gm  0      {vdd}
 vmid       vmid    0      {vdd/2}
-vsig       sigp    sign   dc 0 ac 1
-vsigref    sign    0      0
+vpinn      inn     vmid   0
+vsig       inp     inn    dc 0 ac 1
 iref       ibn_gm  0      {ibn}
 ven_gm     bias_en 0      {vdd}
-ccplp      sigp    inp    100n
-ccpln      sign    inn    100n
 
 xgm vdd_gm 0 inp inn vmid ibn_gm bias_en outp_i outn_i crila_transconductor
 
@@ -83,7 +84,12 @@ if in_density[0] <= 0 or out_density[0] <= 0
   echo "error: no transconductance from the pins"
   quit 1
 end
+* 2/Rdeg is 1 mS; far from it the transconductor is not biased
 let gm_ms = 1e3 * out_density[0] / in_density[0]
+if gm_ms < 0.5 or gm_ms > 2
+  echo "error: transconductance $&gm_ms mS, the transconductor is not at its operating point"
+  quit 1
+end
 echo "gm_ms = $&gm_ms"
 let gm_in_1k_nv  = 1e9 * in_density[0]
 let gm_in_3k_nv  = 1e9 * in_density[2]

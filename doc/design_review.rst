@@ -49,8 +49,9 @@ The table lists the ten findings of the first review.
      - Serious
      - Ladder unit near 16 kOhm at typical and an OTA offset of at most
        0.8 mV sigma.
-     - offset row (30 samples at tt); unmet in the first cut (3 sigma
-       bound -17.7 mV) and listed in signoff/pending.
+     - offset row (30 samples at tt). The first cut read a 3 sigma bound
+       of -17.7 mV from samples that never woke (V1, V2); with the core
+       extracted the bound is -3.48 to +3.22 mV.
    * - R3
      - An NMOS ladder with gates at a rail has about 0.17 V of overdrive at
        ss and clips one way near 1.4 uA.
@@ -241,13 +242,15 @@ read line by line. The table lists the ten findings.
    * - V10
      - The common-mode loop had 58.0 deg at ff against 55 deg.
      - Moderate
-     - A 16 kOhm Miller zero resistor, Ccm of 10.4 pF and a lighter CMFB
-       mirror.
-     - cm_loop row on the extracted core at every corner and at the
-       crossings: 58.7 deg at ff, 61.3 deg at tt and 62.6 deg at ss
-       (clean-clone run), short of the 62 deg aimed for at ff and tt, and
-       54.3 deg at the ss crossing with res and cap low; both stand open
-       in signoff/pending.
+     - A 16 kOhm Miller zero resistor and a lighter CMFB mirror first. On
+       the extracted core the margin was then set by the CMFB amplifier's
+       own poles, so its tail went to 2.5 uA, its mirror to 0.5/2, Rcm to
+       70 kOhm and Ccm to 16.2 pF, and ready was moved 2 cycles later for
+       the slower common-mode settling.
+     - cm_loop row on the extracted core at every corner (68.6 deg at ff,
+       71.7 at tt, 73.2 at ss) and at the crossings (doc/crossings.md);
+       wakeup_common_mode row. The crossings at -40 C still give no loops
+       figure and stand open in signoff/pending.
 
 5 Review of the plan for corners, layout and the model
 ======================================================
@@ -288,8 +291,8 @@ work.
      - A fault inside a block moves the model and the transistors
        together, so agreement cannot catch it.
      - Serious
-     - The model's fault will be a slip in the level above, or the model
-       gets a project row of its own.
+     - The model's fault is a slip in the level above, which the whole
+       macro shows and the model's block runs do not.
      - The planted fault transconductor_outputs_crossed (the transconductor
        outputs crossed into the core in the macro's wiring), caught by
        model_agreement at about 200 %.

@@ -185,16 +185,31 @@ def plot_wakeup(data, out, source):
     plt.close(figure)
 
 
+def unwrapped_at_crossing(gain_db, phase):
+    """The phase moved by whole turns so that it lies in (-360, 0] where the
+    loop gain last crosses 0 dB, as its margin is read."""
+    crossing = None
+    for k in range(1, len(gain_db)):
+        if gain_db[k - 1] >= 0 > gain_db[k]:
+            crossing = k
+    if crossing is None:
+        raise PlotError("a loop gain never crosses 0 dB")
+    turns = math.ceil(phase[crossing] / 360)
+    return [p - 360 * turns for p in phase]
+
+
 def plot_loops(data_by_corner, out, source):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
-    for corner, data in data_by_corner.items():
+    for (corner, data), colour in zip(data_by_corner.items(), ["C0", "C1", "C2"]):
         frequency, (dm_db, dm_phase, cm_db, cm_phase) = read_columns(data, 4)
-        top.semilogx(frequency, dm_db, lw=1, label=f"differential, {LABELS[corner]}")
-        top.semilogx(frequency, cm_db, lw=1, ls="--", label=f"common mode, {LABELS[corner]}")
-        bottom.semilogx(frequency, dm_phase, lw=1)
-        bottom.semilogx(frequency, cm_phase, lw=1, ls="--")
+        top.semilogx(frequency, dm_db, colour, lw=1, label=f"differential, {LABELS[corner]}")
+        top.semilogx(frequency, cm_db, colour, lw=1, ls="--",
+                     label=f"common mode, {LABELS[corner]}")
+        bottom.semilogx(frequency, unwrapped_at_crossing(dm_db, dm_phase), colour, lw=1)
+        bottom.semilogx(frequency, unwrapped_at_crossing(cm_db, cm_phase), colour, lw=1, ls="--")
     top.axhline(0, color="k", lw=0.6)
     bottom.axhline(-180 + 55, color="r", lw=0.8, ls="--")
+    bottom.set_ylim(-400, 0)
     top.set_ylabel("loop gain (dB)")
     top.set_ylim(-40, 120)
     top.legend(fontsize=7)

@@ -44,60 +44,72 @@ block and the transconductor are simulated from their schematics.
 
 ## Results
 
-All figures are from `signoff run signoff/crila.toml` and `signoff run
-signoff/crila_core.toml` on 2026-12-23, the run that `make check` makes in a
-clean clone (exit 0, 4 min 28 s). The source column says what was
-simulated. "Extracted core" means the core is Magic's extraction of its
-layout (capacitance only), with the bias block and the transconductor from
-their schematics; signoff's own table labels these rows "on the schematic",
-but its run folder holds the core as the extraction. Every transistor row
-is met at every corner. The rows still open (the model, the sequencer's
-own bench and the OpenROAD flow) stand in `signoff/pending`.
+The datasheet, `doc/datasheet.md`, gives every figure with its corner,
+its source and the run that made it. The table below is a summary of run S
+of the datasheet: `signoff run signoff/crila.toml` and `signoff run
+signoff/crila_core.toml` as `make check` runs them, both SIGNOFF PASS.
+"Extracted core" means the core is Magic's extraction of its layout
+(capacitance only), with the bias block and the transconductor from their
+schematics; signoff's own table labels these rows "on the schematic", but
+its run folder holds the core as the extraction. Every row of the
+specification is met at every corner.
 
 | Row | Limit | Source | tt 27 C 1.80 V | ss -40 C 1.62 V | ff 105 C 1.98 V |
 |---|---|---|---|---|---|
-| gain error, code 1 | +/-1 dB | extracted core | 0.016 dB | -0.067 dB | 0.011 dB |
-| gain error, code 7 | +/-1 dB | extracted core | 0.022 dB | -0.048 dB | 0.013 dB |
-| mute (code 0 / code 7) | 1 % | extracted core | 1.4e-7 % | 2.6e-7 % | 6.9e-8 % |
-| quadrature leak | 1 % | extracted core | 0.068 % | 0.088 % | 0.053 % |
-| offset, 3 sigma of 30 samples | +/-10 mV | extracted core | -2.81 mV to +3.05 mV | - | - |
+| worst gain error, codes 1 to 7 | +/-1 dB | extracted core | 0.025 dB | -0.067 dB | 0.024 dB |
+| quadrature leak | 1 % | extracted core | 0.068 % | 0.088 % | 0.051 % |
+| offset, 3 sigma of 30 samples | +/-10 mV | extracted core | -3.48 mV to +3.22 mV | - | - |
 | dm loop margin | 55 deg | extracted core | 94.3 deg | 92.6 deg | 92.1 deg |
-| cm loop margin | 55 deg | extracted core | 61.3 deg | 62.6 deg | 58.7 deg |
+| cm loop margin | 55 deg | extracted core | 71.7 deg | 73.2 deg | 68.6 deg |
 | boost loop margin | 55 deg | schematic | 88.2 deg | 91.8 deg | 84.2 deg |
-| active power | 0.6 mW | extracted core | 0.366 mW | - | - |
+| active power | 0.6 mW | extracted core | 0.368 mW | - | - |
 | power-down current | 1 uA | extracted core | - | - | 0.76 uA |
 | bias start-up | 5 us | schematic | 0.24 us | 0.29 us | 0.25 us |
-| wake-up to ready | 20 us | extracted core | 14 us | 14 us | 14 us |
-| wake-up common mode | 10 mV | extracted core | 0.8 mV | 6.0 mV | 3.1 mV |
-| function (code 7, Rs 15.557 kOhm) | +/-1 dB | extracted core | 0.022 dB | -0.048 dB | -0.004 dB |
+| wake-up to ready | 20 us | extracted core | 16 us | 16 us | 16 us |
+| wake-up common mode | 10 mV | extracted core | 1.5 mV | 4.3 mV | 5.3 mV |
+| function (code 7, Rs 15.557 kOhm) | +/-1 dB | extracted core | 0.022 dB | -0.048 dB | -0.003 dB |
+| model agreement, code 7 | 2 % | model against extracted core | 0.057 % | 0.105 % | 0.211 % |
+| interferer (stretch) | 3 % | model | 0.19 % | 0.66 % | 0.16 % |
+| Rs recovery (stretch) | 2 % | model | 0.28 % | 0.79 % | 0.18 % |
 | core alone, code 7 | +/-1 dB | extracted core | -0.008 dB | 0.819 dB | -0.949 dB |
-| divider at +/-3.2 uA (project row) | 2 % | schematic | 0.22 % | 0.99 % | 0.10 % |
-| transconductor PMOS headroom (project row) | 50 mV | schematic | 494 mV | 214 mV | 779 mV |
-| transconductor M1 headroom (project row) | 50 mV | schematic | 138 mV | 170 mV | 102 mV |
+| sequencer bench and reset test | 0 | RTL in Icarus | 0 failures, 0 unknowns | - | - |
+| sequencer on the routed netlist | 0 | gate level in Icarus | 0 failures | - | - |
+| flow: route violations, setup and hold slack (5 % derate) | 0, at least 0 | OpenROAD | 0; slow 797.56 / 1.35 ns; fast 799.04 / 0.23 ns | - | - |
 
-The wake-up time is 14 us at the fifth start, whose long steps while pd is
-high round ready's edge to the next half microsecond; the other starts read
-13.50 us. The core alone is judged against the nominal 100 kOhm of Rf, so
-it follows the resistor corner (high at ss, low at ff), and its ff figure
-sits 0.05 dB inside the limit. The drawn core is 232 x 476 um (110,543
-um2) with 7.77 pF of extracted wiring capacitance, and passes DRC, LVS and
-the planted layout fault (a missing via3 on every MIM top plate, caught by
-LVS). The planted divider fault is caught by divider_full_current.
+The wake-up time is 16 us at the first power-up start, whose long steps
+while pd is high round ready's edge to the next half microsecond; the
+other starts read 15.50 us. The core alone is judged against the nominal
+100 kOhm of Rf, so it follows the resistor corner, and its ff figure sits
+0.05 dB inside the limit. The drawn core is about 232 x 485 um (112,230
+um2) with 8.06 pF of extracted wiring capacitance, and passes DRC, LVS and
+the planted layout fault. Four faults are planted and caught: a divider
+slip (divider_full_current), a missing via3 on every MIM top plate (LVS),
+the transconductor's outputs crossed into the core in the macro's wiring
+(model_agreement, about 200 %) and the synchroniser's flops cleared on the
+clock instead of asynchronously (sequencer_bench, 382 failures).
 
 The sequencer's RTL runs as logic inside ngspice (d_cosim with a Verilator
 build), behind kit buffer cells on transistors at each pin and enable; see
 `doc/failures.md`. It raises bias_en two cycles after pd falls, cm_en 4
-cycles later and ready 8 cycles after cm_en. Its timing is to be signed off
-by the OpenROAD flow. The real-number model, the sequencer's own bench and
-the OpenROAD flow are not built yet.
+cycles later and ready 10 cycles after cm_en. This departs from the 6 and
+6 cycles of the architecture, because the extracted core's common-mode
+loop needs the time to settle. The same RTL goes through the stock
+OpenROAD flow (`scripts/flow.sh`, a command bench of the sign-off).
+
+One item stands open in `signoff/pending`: at the four crossings at -40 C
+the loops bench's operating point falls back to a transient one and
+prints no figure (`doc/crossings.md`).
 
 ![Core layout](doc/crila_core_layout.png)
 
 ## Use
 
 Tools the project needs: `signoff` (the project's sign-off command),
-ngspice 45 with XSPICE, Verilator with g++, Magic, netgen and KLayout,
-Python 3, GNU make and the SKY130 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff` is signed
+ngspice 45 with XSPICE, Verilator with g++, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen and
+KLayout, Python 3, GNU make and the SKY130 kit under `$PDK_ROOT`. The
+datasheet's plots need matplotlib (`pip install matplotlib`), which CI
+does not use. Only a last line of SIGNOFF PASS from `signoff` is signed
 off; SIGNOFF OPEN means that everything failing is on the pending list.
 
 ```
@@ -108,6 +120,16 @@ make check        # the tests: sequencer build, layout, measurement tests,
                   # signoff of the macro and of the drawn core
 make crossings    # each block's shortest bench at the crossing corners,
                   # outside CI (doc/crossings.md)
+make flow         # the sequencer through the OpenROAD flow, alone
+```
+
+The datasheet's plots are remade from a whole sign-off run and five
+function runs at Rs of 9.683, 12.5, 15.557, 20 and 24.89 kOhm:
+
+```
+signoff sim signoff/crila.toml function --corner tt_27C_1v80 --at rs=15.557k --out build/datasheet/rs_15.557k
+python3 scripts/plot_datasheet.py --spec build/signoff/crila/spec --rs-runs build/datasheet/rs_*k --out doc
+python3 scripts/plot_layout.py
 ```
 
 After the supplies first come up, pd must stay high for at least 2 s. In
@@ -139,6 +161,19 @@ bottom plates of `loads/` placed beside them on their inner nets;
 `tests/loads_paths.py` fails if a load lands on no net or a drawn block is
 simulated from its schematic without its loads.
 
+The model bench (`benches/model.sh`) runs the extracted core and the
+front end (bias block and transconductor) as block runs, writes the
+model's parameters from them, runs the whole macro on the function bench's
+stimulus and then the real-number model (`rtl/crila_model.sv`) in Icarus
+on the same stimulus; `tests/model_figures.py` tests its arithmetic. The
+sequencer bench (`benches/sequencer.sh`) runs the self-checking testbench
+and the reset test in Icarus, and `scripts/flow.sh` runs the stock
+OpenROAD flow and the same testbench on its final netlist;
+`tests/sequencer.sh` tests both on broken copies of the RTL and of the
+flow's reports. The noise bench (`benches/noise.sp`) gives the densities
+of the datasheet's input noise estimate; no row reads it, so signoff runs
+it only by `signoff sim`.
+
 ## Layout
 
 `scripts/draw_core.tcl` places the kit's generated devices and wires them
@@ -150,60 +185,32 @@ centroid, and each MIM array interleaves its p and n units. Every row has
 its tap ring, and every port is labelled on metal4 in the top cell.
 `scripts/plot_layout.py` draws `doc/crila_core_layout.png` from the GDS.
 
-Wall time of each bench at each corner, one ngspice thread a run (the
-clean-clone run above, with signoff running its runs side by side on an
-8-core machine):
+Wall time of each bench at each corner in run S, one ngspice thread a run,
+with signoff running its runs side by side on an 8-core machine:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| gain | 61 s | 62 s | 59 s |
-| quadrature | 32 s | 36 s | 31 s |
-| offset (30 samples, tt only) | 13 to 17 s each | - | - |
-| loops | 136 s | 23 s | 33 s |
-| power (tt only) | 16 s | - | - |
+| gain | 98 s | 72 s | 89 s |
+| quadrature | 53 s | 59 s | 56 s |
+| offset (30 samples, tt only) | 17 to 30 s each | - | - |
+| loops | 158 s | 30 s | 171 s |
+| power (tt only) | 20 s | - | - |
 | powerdown (ff only) | - | - | 2 s |
-| startup | 2 s | 2 s | 3 s |
-| wakeup | 92 s | 71 s | 67 s |
-| function | 15 s | 20 s | 16 s |
-| divider | 1 s | under 1 s | 1 s |
-| transconductor | 3 s | 4 s | 4 s |
+| startup | 3 s | 3 s | 2 s |
+| wakeup | 95 s | 94 s | 88 s |
+| function | 26 s | 28 s | 24 s |
+| model | 32 s | 34 s | 33 s |
+| divider | under 1 s | 1 s | under 1 s |
+| transconductor | 4 s | 4 s | 5 s |
+| sequencer (one run) | under 1 s | - | - |
+| flow (one run) | 59 s | - | - |
 
-The macro's spec check took 231 s of the run; the core's configuration,
-with its DRC, LVS, extraction, core bench and layout fault, about 45 s.
-
-## Layout
-
-`scripts/draw_core.tcl` places the kit's generated devices and wires them
-by explicit coordinates, with metal2 stubs to one metal3 track per net
-beside each row and a metal4 spine for every net that leaves its row. The
-two dividers share one PMOS and one NMOS row in common centroid, with a
-dummy at each end; the OTA's input pair and folding sources are in common
-centroid, and each MIM array interleaves its p and n units. Every row has
-its tap ring, and every port is labelled on metal4 in the top cell.
-`scripts/plot_layout.py` draws `doc/crila_core_layout.png` from the GDS.
-
-Wall time of each bench at each corner, schematic, one ngspice thread a
-run (signoff run of 2026-12-22 in a clean clone, with signoff running its
-runs side by side on an 8-core machine; the whole `.ci/run` took 1 min 54 s):
-
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| gain | 29 s | 34 s | 32 s |
-| quadrature | 19 s | 22 s | 19 s |
-| offset (30 samples, tt only) | 7 to 9 s each | - | - |
-| loops | 56 s | 42 s | 41 s |
-| power (tt only) | 8 s | - | - |
-| powerdown (ff only) | - | - | 1 s |
-| startup | under 1 s | 1 s | 1 s |
-| wakeup | 27 s | 25 s | 22 s |
-| function | 9 s | 12 s | 9 s |
-| divider | under 1 s | under 1 s | 1 s |
-| transconductor | 3 s | 3 s | 3 s |
-
-Its spec check took 103 s of that.
+The two sign-off runs, followed by three noise runs, took 7 min 18 s of
+wall time; the macro's faults check took 71 s of it.
 
 ## Records
 
+- `doc/datasheet.md`: the datasheet, with its plots in `doc/`.
 - `doc/design_review.rst`: the plan's and the first cut's review findings,
   their fixes and the bench or row that covers each.
 - `doc/crossings.md`: each block's shortest bench at eight crossing corners.
