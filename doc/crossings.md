@@ -50,7 +50,7 @@ read 53.1 to 53.7 deg with the crossing at 1.11 MHz instead of 0.76 MHz.
 At ss, -40 C, 1.98 V the six codes that converged read 69.9 to 72.0 deg,
 and the two that fell back read 53.7 and 55.5 deg.
 
-Seven changes to the deck were tried, each run at the failing crossings.
+Eight changes to the deck were tried, each run at the failing crossings.
 
 | Trial | Result |
 |---|---|
@@ -61,6 +61,7 @@ Seven changes to the deck were tried, each run at the failing crossings.
 | The copy's pins and load returns on a bench source at VDD/2 (the trial deck of the table) | every crossing at -40 C gives figures, but at ss_n40C_1v62 of the specification the operating points of code 0 and of the boost loop fell back, and read 84.9 deg (dm) and 83.8 deg (boost) against 92.6 and 91.8 deg converged |
 | The same, with the copy biased by a 5 uA bench source and the codes in reverse order | fewer fallbacks, code 0 at ss_n40C_1v62 still falls back, and the boost margin moves by 8 deg at ss with the bench bias |
 | The copy's 100 nF capacitors made 100 pF | the corners of the specification converge, the crossings at -40 C still fall back |
+| Guesses at VDD/2 for the copy's pins and vcm_inl only (nodes that the stand-ins have too) | ss, -40 C, 1.62 V with res and cap low converged; ss, -40 C, 1.98 V and tt, -40 C, 1.80 V still gave no figure, and ss_n40C_1v62 of the specification fell back at 11 operating points |
 
 The deck is kept as it was, because it converges at every corner of the
 specification. The item stands open in signoff/pending.

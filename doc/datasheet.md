@@ -152,8 +152,8 @@ sensor divider.
 ## 5 Wake-up and power-down
 
 The sequencer runs from the 1 MHz clock and releases the blocks in the
-order below. Every flop is cleared asynchronously while pd is high, so a pd
-pulse of any length restarts the whole sequence, and the sequencer holds
+order below. Every flop is cleared asynchronously while pd is high, so even a
+pd pulse shorter than a clock period restarts the whole sequence, and it holds
 its state when the clock stops.
 
 | Event | Clock edges after pd falls | Time after pd falls |

@@ -115,8 +115,9 @@ the fix. Figures are from schematic runs unless an entry says otherwise.
   Putting the copy's pins and load returns on a bench source at VDD/2
   gave figures at every crossing at -40 C but moved the fallback to code 0
   and the boost loop at ss_n40C_1v62 of the specification, and 100 pF in
-  place of the copy's 100 nF did not reach the crossings. Not mended; the
-  trials are listed in doc/crossings.md and the item in signoff/pending.
+  place of the copy's 100 nF, or guesses at VDD/2 for the copy's pins,
+  did not reach the crossings. Not mended; the trials are listed in
+  doc/crossings.md and the item in signoff/pending.
 
 ## Power-down and keeper
 
