@@ -9,6 +9,16 @@ work=$(mktemp -d /tmp/sequencer_tests.XXXXXX)
 trap 'rm -rf "$work"' EXIT
 misses=0
 
+# A broken copy of the sequencer: the RTL with one patch of tests/cases
+broken() {
+  local name=$1 copy
+  copy=$work/copies/sequencer_$name.sv
+  mkdir -p "$work/copies"
+  patch -s -o "$copy" rtl/crila_sequencer.sv < "tests/cases/sequencer_$name.patch" > /dev/null \
+    || { echo "error: tests/cases/sequencer_$name.patch does not apply" >&2; exit 1; }
+  echo "$copy"
+}
+
 # Run the bench on one copy of the sequencer; a case is its RTL file.
 bench() {
   local rtl=$1 folder
@@ -61,15 +71,15 @@ expect rtl/crila_sequencer.sv "failures = 0" "reset_unknowns = 0"
 # ready at edge 15 fails the two checks of that edge in each of the 95
 # wake-ups that clock through it, and the five checks of each of the three
 # clock stops there: 2 x 95 + 3 x 5.
-expect tests/cases/sequencer_ready_early.sv "failures = 205" "reset_unknowns = 0"
+expect "$(broken ready_early)" "failures = 205" "reset_unknowns = 0"
 
 # ready is unknown once, when pd has risen and no clock has come yet.
-expect tests/cases/sequencer_ready_unreset.sv "reset_unknowns = 1"
+expect "$(broken ready_unreset)" "reset_unknowns = 1"
 
 # Inputs that must fail
 expect_error tests/cases/no_such_sequencer.sv    "no sequencer RTL"
-expect_error tests/cases/sequencer_garbled.sv     "could not build sequencer_tb"
-expect_error tests/cases/sequencer_stops_early.sv "no single checks"
+expect_error "$(broken garbled)"     "could not build sequencer_tb"
+expect_error "$(broken stops_early)" "no single checks"
 
 # ---------------------------------------------------------------------------
 # Flow figures
