@@ -28,16 +28,24 @@ $(BUILD)/sequencer/crila_sequencer_cosim.so: $(SEQUENCER_RTL)
 	  || { tail -20 vlnggen.log; exit 1; }
 	@test -f $@ || { tail -20 $(BUILD)/sequencer/vlnggen.log; echo "error: vlnggen made no $@"; exit 1; }
 
-# Core layout: the kit's generated devices placed and wired by one Magic script
+# Drawn blocks: each scripts/draw_CELL.tcl places the kit's generated devices
+# and wires them. signoff runs no antenna rules, so every drawn cell also
+# passes Magic's antennacheck here, and a violation fails the build.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := $(patsubst scripts/draw_%.tcl,crila_%,$(wildcard scripts/draw_*.tcl))
 
-layout: $(BUILD)/layout/crila_core.gds
+layout: $(DRAWN:%=$(BUILD)/layout/%.antenna)
 
-$(BUILD)/layout/crila_core.gds: scripts/draw_core.tcl
+.PRECIOUS: $(BUILD)/layout/%.gds
+
+$(BUILD)/layout/crila_%.gds: scripts/draw_%.tcl
 	rm -f $@ && mkdir -p $(BUILD)/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/draw_core.tcl < /dev/null > $(BUILD)/layout/draw_core.log 2>&1
-	@grep -q "^crila_core:" $(BUILD)/layout/draw_core.log && test -f $@ \
-	  || { grep -i "error" $(BUILD)/layout/draw_core.log | tail -5; echo "error: magic drew no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/layout/draw_$*.log 2>&1
+	@grep -q "^crila_$*:" $(BUILD)/layout/draw_$*.log && test -f $@ \
+	  || { grep -i "error" $(BUILD)/layout/draw_$*.log | tail -5; echo "error: magic drew no $@"; exit 1; }
+
+$(BUILD)/layout/%.antenna: $(BUILD)/layout/%.gds scripts/antenna_check.sh
+	bash scripts/antenna_check.sh $< $* > $@.tmp && mv $@.tmp $@ && cat $@
 
 # Main job: the whole macro woken by its sequencer, sensor bench, code 7
 function: sequencer layout

@@ -49,7 +49,8 @@ cw_vcm_in vcm_in 0 50f
 * The pins are held at AC ground by the coupling capacitors of the pin
 * table and biased by the block's own 1 MOhm strings.
 
-xgm      vdda 0 inp inn vcm_in ibn_gm bias_en inp_i inn_i crila_transconductor
+xgm      vdda 0 inp inn vcm_in ibn_gm bias_en inp_i inn_i drainp drainp drainn drainn
++ crila_transconductor
 ccplp    inp 0 100n
 ccpln    inn 0 100n
 cw_inp_i inp_i 0 30f

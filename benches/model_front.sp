@@ -54,7 +54,8 @@ vpinn    coupledn inn 0
 * ---------------------------------------------------------------------------
 
 xbias vdda 0 bias_en vcm vcm_in ibn_gm ibn_ota crila_bias
-xgm   vdda 0 inp inn vcm_in ibn_gm bias_en outp_i outn_i crila_transconductor
+xgm   vdda 0 inp inn vcm_in ibn_gm bias_en outp_i outn_i drainp drainp drainn drainn
++ crila_transconductor
 
 * core stand-ins: outputs and the OTA's bias diode held at their levels
 vholdp   outp_i  0 pwl(0 {level_p} {t_hold} {level_p} {t_hold + 1u} {level_p + hold_step}

@@ -21,7 +21,8 @@ vinn    inn     vmid dc 0 ac 0.5 180
 iref    ibn_gm  0    dc {ibn} pwl(0 0 1u 0 1.02u {ibn})
 ven     bias_en 0    dc {vdd} pwl(0 0 1u 0 1.02u {vdd})
 
-xdut vdda 0 inp inn vmid ibn_gm bias_en outp_i outn_i crila_transconductor
+xdut vdda 0 inp inn vmid ibn_gm bias_en outp_i outn_i drainp drainp drainn drainn
++ crila_transconductor
 
 * ladder stand-in
 vsensep outp_i  loadp 0
@@ -53,7 +54,7 @@ iprobe 0        drainl_p dc 0 ac 0
 .control
 set num_threads=1
 save vdda vmid ibn_gm outp_i outn_i drainl_p
-+ xdut.source_p xdut.source_n xdut.drain_p
++ xdut.source_p xdut.source_n drainp
 + i(vsupply) i(vsensep) i(vsensen) i(vprobe)
 + @r.xdut.xrdeg.rbody[i]
 + @m.xdut.xplus.xmpa.msky130_fd_pr__pfet_01v8_lvt[vds]
@@ -96,7 +97,7 @@ if m1_n < m1_p
   let m1_margin_mv = 1000 * m1_n
 end
 let cascode_margin_mv = 1000 * (@m.xdut.xplus.xm1ca.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xplus.xm1ca.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let drain_v  = v(xdut.drain_p)
+let drain_v  = v(drainp)
 let source_v = v(xdut.source_p)
 let ibn_gm_v = v(ibn_gm)
 echo "cm_residual_ua = $&cm_residual_ua"

@@ -11,7 +11,8 @@ xsequencer vddd vss clk pd bias_en cm_en ready crila_sequencer
 xbias vdda vss bias_en vcm vcm_in ibn_gm ibn_ota crila_bias
 
 * transconductor
-xgm vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i crila_transconductor
+xgm vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i gm_drainp gm_drainp
++ gm_drainn gm_drainn crila_transconductor
 
 * mixer, dividers and TIA
 xcore vdda vss ref outp_i outn_i outp outn outp outn gain2 gain1 gain0

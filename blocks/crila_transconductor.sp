@@ -226,14 +226,18 @@ cw_drain    drain    vss 10f
 * ---------------------------------------------------------------------------
 * Transconductor
 * ---------------------------------------------------------------------------
+* Each follower drain (drainp, drainn) and the level-shift gate that senses it
+* (sensep, sensen) are separate ports, joined in the level above, so a bench
+* can open either boost loop on the flat extraction.
 
 .subckt crila_transconductor vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i
++ drainp sensep drainn sensen
 
 xbias vdda vss ibn_gm bias_en vbn en_b vcp crila_transconductor_bias
 
-xplus  vdda vss inp vcm_in source_p drain_p drain_p ibn_gm vbn vcp en_b outp_i
+xplus  vdda vss inp vcm_in source_p drainp sensep ibn_gm vbn vcp en_b outp_i
 + crila_transconductor_half
-xminus vdda vss inn vcm_in source_n drain_n drain_n ibn_gm vbn vcp en_b outn_i
+xminus vdda vss inn vcm_in source_n drainn sensen ibn_gm vbn vcp en_b outn_i
 + crila_transconductor_half
 
 * degeneration

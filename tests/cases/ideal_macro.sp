@@ -183,6 +183,7 @@ bota   ibn_ota vss i = bias_scale * v(lag, vss) * v(ibn_ota, vss) / 100k
 .ends crila_bias
 
 .subckt crila_transconductor vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i
++ drainp sensep drainn sensen
 rinp inp vcm_in 1meg
 rinn inn vcm_in 1meg
 rop outp_i vcm_in 20meg

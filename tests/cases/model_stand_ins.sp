@@ -30,6 +30,7 @@ rgm     ibn_gm  vss 1Meg
 .ends crila_bias
 
 .subckt crila_transconductor vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i
++ drainp sensep drainn sensen
 rbp   inp     vcm_in 1Meg
 rbn   inn     vcm_in 1Meg
 bdiff diff    vss    v = v(inp) - v(inn)
