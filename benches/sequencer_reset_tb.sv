@@ -7,6 +7,7 @@ module sequencer_reset_tb;
 
   localparam realtime HALF   = 500ns;
   localparam realtime SETTLE = 20ns;
+  localparam int      WAKE_CYCLES = 20;
 
   logic clk = 1'b0;
   logic pd  = 1'bx;
@@ -57,6 +58,24 @@ module sequencer_reset_tb;
       clk = 1'b0;
       #(SETTLE);
       count("after falling clk");
+      #(HALF - SETTLE);
+    end
+
+    // Wake-up after pd falls, through cm_en and ready. A flop left out of
+    // the clear keeps its unknown start and passes it on here, while the
+    // outputs it feeds looked clean under pd.
+    pd = 1'b0;
+    #(SETTLE);
+    count("after pd fell");
+    #(HALF - SETTLE);
+    repeat (WAKE_CYCLES) begin
+      clk = 1'b1;
+      #(SETTLE);
+      count("awake, after rising clk");
+      #(HALF - SETTLE);
+      clk = 1'b0;
+      #(SETTLE);
+      count("awake, after falling clk");
       #(HALF - SETTLE);
     end
 

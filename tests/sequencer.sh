@@ -76,6 +76,11 @@ expect "$(broken ready_early)" "failures = 205" "reset_unknowns = 0"
 # ready is unknown once, when pd has risen and no clock has come yet.
 expect "$(broken ready_unreset)" "reset_unknowns = 1"
 
+# The counter left out of the clear looks clean while pd is high, and makes
+# cm_en and ready unknown at every check of the 20 cycles after pd falls:
+# 2 outputs x 2 edges x 20 cycles.
+expect "$(broken count_unreset)" "reset_unknowns = 80"
+
 # Inputs that must fail
 expect_error tests/cases/no_such_sequencer.sv    "no sequencer RTL"
 expect_error "$(broken garbled)"     "could not build sequencer_tb"
