@@ -10,12 +10,11 @@ CRILA loops: TIA differential and common-mode loops, transconductor boost loop
 * the common-mode loop, with mode variables v = (v(drvp) -+ v(drvn)) / 2 and
 * i = (i(vinjp) -+ i(vinjn)) / 2. The return ratio is Tian's
 *     T = -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2))
-* with run 1 the voltage run and run 2 the current run. The boost loop of the
-* transconductor is opened the same way in a copy built from the block's own
-* bias and half subcircuits, between the plus side's follower drain and the
-* level-shift gate that senses it; the minus side keeps its loop closed.
-* The bias block supplies both copies, and the reference is held high. The
-* core is the extraction of its layout.
+* with run 1 the voltage run and run 2 the current run. Each boost loop of
+* the transconductor is opened the same way between its follower drain and
+* the level-shift gate that senses it (drainp and sensep, drainn and
+* sensen), which are separate ports of the block. The reference is held high.
+* The core is the extraction of its layout.
 
 * ---------------------------------------------------------------------------
 * Supplies, bias and controls
@@ -33,13 +32,6 @@ rg1      g1      gain1 10k
 rg0      g0      gain0 10k
 
 xbias    vdda 0 bias_en vcm vcm_in ibn_gm ibn_ota crila_bias
-* a second bias block feeds the boost-loop copy, whose spare output is loaded
-* by a diode as in the OTA
-xbiasl   vdda 0 bias_en vcml vcm_inl ibn_gml ibn_otal crila_bias
-xotaload ibn_otal ibn_otal vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_vcml  vcml   0 30f
-cw_vcm_inl vcm_inl 0 50f
 cw_vcm    vcm    0 30f
 cw_vcm_in vcm_in 0 50f
 
@@ -49,12 +41,18 @@ cw_vcm_in vcm_in 0 50f
 * The pins are held at AC ground by the coupling capacitors of the pin
 * table and biased by the block's own 1 MOhm strings.
 
-xgm      vdda 0 inp inn vcm_in ibn_gm bias_en inp_i inn_i drainp drainp drainn drainn
+xgm      vdda 0 inp inn vcm_in ibn_gm bias_en inp_i inn_i drainp sensep drainn sensen
 + crila_transconductor
 ccplp    inp 0 100n
 ccpln    inn 0 100n
 cw_inp_i inp_i 0 30f
 cw_inn_i inn_i 0 30f
+
+* boost-loop probes, driver side first
+vprobep  drainp sensep dc 0 ac 0
+iprobep  0      drainp dc 0 ac 0
+vproben  drainn sensen dc 0 ac 0
+iproben  0      drainn dc 0 ac 0
 
 * ---------------------------------------------------------------------------
 * Core with the loops opened at the OTA outputs
@@ -97,92 +95,38 @@ cfiltn   filtn 0 100n
 + v(xcore.xota_tailcm)=0.19 v(xcore.xota_dcm)=0.65 v(xcore.xota_vcms)=0.81
 + v(xcore.xota_vbn2)=0.63 v(xcore.xota_vbp2)=0.74 v(xcore.xota_vbpc)=0.40
 + v(xcore.xota_vbnc)=0.83
-.nodeset v(xbias.vbn)=0.55 v(xbias.vbp)=0.84 v(xbiasl.vbn)=0.55 v(xbiasl.vbp)=0.84
-
-* ---------------------------------------------------------------------------
-* Transconductor boost loop
-* ---------------------------------------------------------------------------
-* Pins biased from the second bias block's vcm_in; each output loaded by a
-* 16 kOhm string in place of the ladder.
-
-xlbias  vdda 0 ibn_gml bias_en vbnl en_bl vcpl crila_transconductor_bias
-xlplus  vdda 0 pinl_p vcm_inl sourcel_p drainl_p sensel_p ibn_gml vbnl vcpl en_bl outl_p
-+ crila_transconductor_half
-xlminus vdda 0 pinl_n vcm_inl sourcel_n drainl_n drainl_n ibn_gml vbnl vcpl en_bl outl_n
-+ crila_transconductor_half
-xlrdeg  sourcel_p sourcel_n 0 sky130_fd_pr__res_high_po w=1.41 l=7.47
-xlloadp outl_p vcm_inl 0 sky130_fd_pr__res_high_po w=1.41 l=69.8
-xlloadn outl_n vcm_inl 0 sky130_fd_pr__res_high_po w=1.41 l=69.8
-* The pins are held at AC ground by the pin table's coupling capacitors, and
-* the loads return to an AC ground as the ladder does into the TIA's virtual
-* ground; without it, signal current into the bias block's vcm_in would move
-* the pins and close a second loop that the macro does not have.
-ccplpl  pinl_p  0 100n
-ccplnl  pinl_n  0 100n
-cretl   vcm_inl 0 100n
-cw_vbnl vbnl 0 20f
-cw_en_bl en_bl 0 10f
-cw_vcpl vcpl 0 20f
-
-vprobe  drainl_p sensel_p dc 0 ac 0
-iprobe  0        drainl_p dc 0 ac 0
+.nodeset v(xbias.vbn)=0.55 v(xbias.vbp)=0.84
 
 * At -40 C the bias block's keeper strings carry far less than a pA, so their
 * nodes conduct less than the default gmin, and gmin stepping then failed at
 * ss and fell back to a transient operating point latched low.
 .option gmin=1e-15
+.csparam supply_level = {vdd}
 
 .control
 set num_threads=1
-save drvp drvn i(vinjp) i(vinjn) drainl_p i(vprobe) vdda
-op
-let supply = v(vdda)
-set supply = "$&supply"
+save drvp drvn i(vinjp) i(vinjn) drainp drainn i(vprobep) i(vproben) vdda
++ inp inn vcm_in outp outn vcm
+set supply = "$&supply_level"
+let pin_error = 0
+let cm_error = 0
+
+* Solver settings, tried in turn at each code until the operating point
+* passes the check below. Which one converges at -40 C changes with the code
+* and the corner, with no pattern. A shunt, once set, stays for the codes
+* after it, since ngspice cannot take it away.
+set solver_gmin  = ( 1e-15 1e-12 1e-13 1e-14 1e-12 1e-15 )
+set solver_shunt = ( no    no    no    no    1e12  1e12  )
 set dm_worst = 1000
 set cm_worst = 1000
 set dm_unity = 0
 set cm_unity = 0
+set boost_worst = 1000
+set boost_unity = 0
+set boost_dc_worst = 0
 
 * ---------------------------------------------------------------------------
-* Boost loop, once
-* ---------------------------------------------------------------------------
-alter vprobe ac = 1
-ac dec 20 10 10g
-let bv1 = v(drainl_p)
-let bi1 = i(vprobe)
-set run_boost_v = $curplot
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 20 10 10g
-let bv2 = v(drainl_p)
-let bi2 = i(vprobe)
-let bv1 = {$run_boost_v}.bv1
-let bi1 = {$run_boost_v}.bi1
-let boost_t = -1 / (1 - 1 / (2 * (bi1 * bv2 - bv1 * bi2) + bv1 + bi2))
-let boost_db = db(boost_t)
-let boost_phase = 180 / pi * cph(boost_t)
-* The lowest frequency's phase is placed in [-270, 90) deg, since a loop with
-* two integrators starts at -180 deg and may land on either side of it. The
-* margin is then wrapped into (-180, 180].
-let boost_phase = boost_phase - 360 * floor((boost_phase[0] + 270) / 360)
-let boost_dc_db = boost_db[0]
-let boost_fu = -1
-meas ac boost_fu when boost_db=0 cross=last
-alter iprobe ac = 0
-if boost_fu lt 0
-  echo "boost_unity_missing = 1"
-else
-  meas ac boost_pu find boost_phase at=$&boost_fu
-  let boost_margin = 180 + boost_pu
-  let boost_margin = boost_margin - 360 * ceil((boost_margin - 180) / 360)
-  let boost_mhz = boost_fu / 1e6
-  echo "boost_phase_margin_deg = $&boost_margin"
-  echo "boost_unity_mhz = $&boost_mhz"
-  echo "boost_dc_loop_gain_db = $&boost_dc_db"
-end
-
-* ---------------------------------------------------------------------------
-* TIA loops at each code
+* Boost loops at code 0, TIA loops at each code
 * ---------------------------------------------------------------------------
 foreach code 0 1 2 3 4 5 6 7
   let bit2 = floor($code / 4)
@@ -194,6 +138,81 @@ foreach code 0 1 2 3 4 5 6 7
   alter vg1 dc = $&level
   let level = bit0 * $supply
   alter vg0 dc = $&level
+
+  * operating point
+  * A transient operating point leaves the pins on their 100 nF far from
+  * vcm_in and gives margins of another circuit, so such a point is refused.
+  set solved = 0
+  foreach trial 1 2 3 4 5 6
+    if $solved = 0
+      set gmin_now = $solver_gmin[$trial]
+      set shunt_now = $solver_shunt[$trial]
+      option gmin=$gmin_now
+      if $shunt_now ne no
+        option rshunt=$shunt_now
+      end
+      op
+      let pin_error = max(abs(v(inp) - v(vcm_in)), abs(v(inn) - v(vcm_in)))
+      let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
+      if pin_error < 0.02 and cm_error < 0.02
+        set solved = 1
+        echo "solver_trial_code$code = $trial"
+      end
+    end
+  end
+  if $solved = 0
+    let pin_error_mv = 1000 * pin_error
+    let cm_error_mv = 1000 * cm_error
+    echo "error: no operating point at code $code: pins $&pin_error_mv mV from vcm_in, outputs $&cm_error_mv mV from vcm"
+    quit 1
+  end
+
+  * boost loop of each side, at code 0
+  if $code = 0
+    foreach side p n
+      alter vprobe$side ac = 1
+      ac dec 20 10 10g
+      let bv1 = v(drain$side)
+      let bi1 = i(vprobe$side)
+      set run_boost_v = $curplot
+      alter vprobe$side ac = 0
+      alter iprobe$side ac = 1
+      ac dec 20 10 10g
+      let bv2 = v(drain$side)
+      let bi2 = i(vprobe$side)
+      alter iprobe$side ac = 0
+      let bv1 = {$run_boost_v}.bv1
+      let bi1 = {$run_boost_v}.bi1
+      let boost_t = -1 / (1 - 1 / (2 * (bi1 * bv2 - bv1 * bi2) + bv1 + bi2))
+      let boost_db = db(boost_t)
+      let boost_phase = 180 / pi * cph(boost_t)
+      * The lowest frequency's phase is placed in [-270, 90) deg, since a loop
+      * with two integrators starts at -180 deg and may land on either side of
+      * it. The margin is then wrapped into (-180, 180].
+      let boost_phase = boost_phase - 360 * floor((boost_phase[0] + 270) / 360)
+      let boost_dc_db = boost_db[0]
+      let boost_fu = -1
+      meas ac boost_fu when boost_db=0 cross=last
+      if boost_fu lt 0
+        echo "boost_unity_missing_$side = 1"
+        set boost_worst = -1000
+      else
+        meas ac boost_pu find boost_phase at=$&boost_fu
+        let boost_margin = 180 + boost_pu
+        let boost_margin = boost_margin - 360 * ceil((boost_margin - 180) / 360)
+        let boost_mhz = boost_fu / 1e6
+        echo "boost_phase_margin_{$side}_deg = $&boost_margin"
+        echo "boost_unity_{$side}_mhz = $&boost_mhz"
+        echo "boost_dc_loop_gain_{$side}_db = $&boost_dc_db"
+        let previous = $boost_worst
+        if boost_margin lt previous
+          set boost_worst = "$&boost_margin"
+          set boost_unity = "$&boost_mhz"
+          set boost_dc_worst = "$&boost_dc_db"
+        end
+      end
+    end
+  end
 
   * differential voltage and current runs
   alter vinjp ac = 1
@@ -292,6 +311,12 @@ foreach code 0 1 2 3 4 5 6 7
   end
 end
 
+* A side with no unity crossing prints no boost figure, so its row fails.
+if $boost_worst > -1000
+  echo "boost_phase_margin_deg = $boost_worst"
+  echo "boost_unity_mhz = $boost_unity"
+  echo "boost_dc_loop_gain_db = $boost_dc_worst"
+end
 echo "dm_phase_margin_deg = $dm_worst"
 echo "cm_phase_margin_deg = $cm_worst"
 echo "dm_unity_khz = $dm_unity"

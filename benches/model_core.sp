@@ -3,16 +3,16 @@ CRILA model parameters: core transresistance per code, offset, pole and currents
 * model_core.sp   Core block run for the real-number model
 * ---------------------------------------------------------------------------
 * A floating current source between inn_i and inp_i stands in for the
-* transconductor and bench sources stand in for the bias block. The core
-* sleeps, wakes, steps through codes 0 to 7 with the reference held high,
-* then runs the reference at code 7 with zero input, in phase, in antiphase
-* and at 90 and 270 degrees.
+* transconductor. The bias block gives vcm, vcm_in and ibn_ota, asleep and
+* awake, from a supply of its own, so vsupply carries the core alone. The
+* core sleeps, wakes, steps through codes 0 to 7 with the reference held
+* high, then runs the reference at code 7 with zero input, in phase, in
+* antiphase and at 90 and 270 degrees.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
 .param ipeak    = 1u
-.param iota     = 5u
 .param period   = 1m
 .param t_bias   = 10u
 .param t_cm     = 30u
@@ -34,11 +34,21 @@ CRILA model parameters: core transresistance per code, offset, pole and currents
 * ---------------------------------------------------------------------------
 
 vsupply vdda    0 {vdd}
-vvcm    vcm     0 {vdd/2}
-vvcmin  vcm_in  0 {vdd/2}
-iref    ibn_ota 0 pwl(0 0 {t_bias} 0 {t_bias + 20n} {iota})
+vbiasdd vdd_bias 0 {vdd}
 ven     bias_en 0 pwl(0 0 {t_bias} 0 {t_bias + 20n} {vdd})
 vcmen   cm_en   0 pwl(0 0 {t_cm} 0 {t_cm + 20n} {vdd})
+
+* bias block, its transconductor output into the transconductor's own
+* input diode (two 20/10 LVT units)
+xbias   vdd_bias 0 bias_en vcm vcm_in ibn_gm ibn_ota crila_bias
+xgmda   ibn_gm ibn_gm vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=20 l=10
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
+xgmdb   ibn_gm ibn_gm vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=20 l=10
++ ad=5.8 as=5.8 pd=40.58 ps=40.58
+cw_vcm     vcm     0 30f
+cw_vcm_in  vcm_in  0 50f
+cw_ibn_gm  ibn_gm  0 30f
+cw_ibn_ota ibn_ota 0 30f
 
 * ---------------------------------------------------------------------------
 * Gain word

@@ -290,36 +290,4 @@ xkpf3 keep_bottom keep_down vcm_in vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 xkpf4 keep_bottom keep_down vcm_in vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ as xkpd
 
-* n-well junctions
-* Areas assume the diffusions side by side, 1 um apart, with 1 um of well
-* around them. The lower half sits in a well of its own at keep_mid.
-xdwell_mid vss keep_mid sky130_fd_pr__model__parasitic__diode_pd2nw
-+ area=407.3 perim=81.2                                             $ 12 units of the lower half
-xdwell_top vss vdda sky130_fd_pr__model__parasitic__diode_pd2nw
-+ area=2097 perim=201.4                                             $ 60 units, xkpd and the four xkpf
-
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-cw_bias_en_b   bias_en_b   vss 10f
-cw_bias_on     bias_on     vss 10f
-cw_vbn         vbn         vss 20f
-cw_vbp         vbp         vss 10f
-cw_nr          nr          vss 5f
-cw_st          st          vss 5f
-cw_st_a        st_a        vss 5f
-cw_vcm_top     vcm_top     vss 5f
-cw_vcm_a       vcm_a       vss 5f
-cw_vcm_b       vcm_b       vss 5f
-cw_vcm_bot     vcm_bot     vss 5f
-cw_vin_top     vin_top     vss 5f
-cw_vin_bot     vin_bot     vss 5f
-* The series units of the keeper share their diffusions, so the nodes between
-* them carry no wire load.
-cw_keep_mid    keep_mid    vss 5f
-cw_keep_up     keep_up     vss 5f
-cw_keep_down   keep_down   vss 5f
-cw_keep_ref    keep_ref    vss 5f
-cw_keep_top    keep_top    vss 5f
-cw_keep_bottom keep_bottom vss 5f
 .ends crila_bias

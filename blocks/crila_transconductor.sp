@@ -4,7 +4,9 @@
 * Each side is a flipped-voltage follower. M1 and its replicas (M5, the shift
 * follower) sit in their own p-wells over deep n-well with the body and the
 * deep n-well tied to the source, because a grounded body makes the source
-* follow the pin with a gain of 1/n and costs about 20 % of gm.
+* follow the pin with a gain of 1/n and costs about 20 % of gm. Their deep
+* n-well junctions, which Magic's extraction makes no device of, sit with the
+* estimated wire loads in crila_transconductor_loads beside the schematic.
 
 * ---------------------------------------------------------------------------
 * Bias and power-down
@@ -77,13 +79,14 @@ xm1d mid pin source source sky130_fd_pr__nfet_01v8_lvt w=16 l=3
 
 * follower cascode gate
 * A replica of M1 on the pin puts shift at the follower source, and 2.5 uA in
-* 80 kOhm holds M1 at a Vds of about 0.2 V that follows the signal. A fixed
-* cascode gate would let the signal modulate the M1 Vds and cost 0.8 % of gm.
+* 70 kOhm holds M1 at a Vds of 0.15 V (ss) to 0.25 V (ff) that follows the
+* signal. A fixed cascode gate would let the signal modulate the M1 Vds and
+* cost 0.8 % of gm.
 xmpg vcas vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=10
 + ad=5.8 as=5.8 pd=40.58 ps=40.58                    $ PMOS unit, 2.5 uA
-xmcr vcas vcas lift vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ one finger of the follower cascode
-xrlift lift shift vss sky130_fd_pr__res_high_po w=0.35 l=80   $ 80 kOhm
+xmcr vcas vcas lift vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58                  $ one finger of the follower cascode
+xrlift lift shift vss sky130_fd_pr__res_high_po w=0.35 l=70   $ 70 kOhm, M1 margin 0.1 V at ss, leaves the cascode room at ff
 xmr vdda pin shift shift sky130_fd_pr__nfet_01v8_lvt w=16 l=3
 + ad=4.64 as=4.64 pd=32.58 ps=32.58                  $ one finger of M1, own p-well
 xmsa shift vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
@@ -92,14 +95,14 @@ xmsb shift vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * follower cascode
-xm1ca drain vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58                    $ M1 alone has an intrinsic gain near 200, too low for 2 %
-xm1cb drain vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1cc drain vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm1cd drain vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1ca drain vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58                  $ M1 alone has too little gain; wide for 0.09 V of Vdsat at ff
+xm1cb drain vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1cc drain vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm1cd drain vcas mid vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * PMOS source into the drain
 xmpa drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=10
@@ -195,32 +198,6 @@ xoffd drain en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                  $ holds M3 off
 xoffg gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                  $ holds M2 and its copy off
-
-* deep n-well junctions
-* Each deep n-well is tied to the p-well it holds, so only the deep n-well
-* to substrate junction remains. With the deep n-well at vdda the p-well
-* junction would need the kit's pw2dn model, whose few pOhm of series
-* resistance make the matrix singular at a p-well node that is not driven
-* stiffly. Each deep n-well spans the diffusion, 1 um of p-well and 1.5 um of
-* n-well ring on every side.
-xddn_source  vss source  sky130_fd_pr__model__parasitic__diode_ps2dn
-+ area=387.5 perim=78.9                               $ under the four 16/3 fingers of M1
-xddn_cascode vss cascode sky130_fd_pr__model__parasitic__diode_ps2dn
-+ area=387.5 perim=78.9                               $ under the four 16/3 fingers of M5
-xddn_shift   vss shift   sky130_fd_pr__model__parasitic__diode_ps2dn
-+ area=180.2 perim=59.2                               $ under the one 16/3 finger of xmr
-
-* wire loads
-cw_gate     gate     vss 10f
-cw_mid      mid      vss 5f
-cw_vcas     vcas     vss 5f
-cw_lift     lift     vss 5f
-cw_shift    shift    vss 5f
-cw_cascode  cascode  vss 5f
-cw_hold     hold     vss 5f
-cw_hold_cut hold_cut vss 5f
-cw_source   source   vss 10f
-cw_drain    drain    vss 10f
 .ends crila_transconductor_half
 
 * ---------------------------------------------------------------------------
@@ -243,8 +220,4 @@ xminus vdda vss inn vcm_in source_n drainn sensen ibn_gm vbn vcp en_b outn_i
 * degeneration
 xrdeg source_p source_n vss sky130_fd_pr__res_high_po w=1.41 l=7.47   $ 2 kOhm, the unit of Rf
 
-* wire loads
-cw_vbn  vbn  vss 20f
-cw_en_b en_b vss 10f
-cw_vcp  vcp  vss 20f
 .ends crila_transconductor

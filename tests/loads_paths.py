@@ -18,7 +18,8 @@ PARAM = re.compile(r"^\w+=")
 
 
 CONFIG = ROOT / "signoff" / "crila.toml"
-DRAWN = ("crila_mixer", "crila_divider", "crila_ota", "crila_core")
+DRAWN = ("crila_mixer", "crila_divider", "crila_ota", "crila_core", "crila_bias",
+         "crila_transconductor")
 
 
 class LoadsError(Exception):
@@ -112,6 +113,31 @@ def extracted_cells():
     return {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
 
 
+def deck_extracted(default):
+    """Extracted cells of each deck that a drawn block's own configuration runs.
+
+    Such a configuration gives its layout to the whole library, so its decks
+    simulate every listed cell from the extraction. A deck that the macro's
+    configuration runs keeps the macro's set.
+    """
+    by_deck = {}
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        if path.name.endswith(".limits.toml") or path == CONFIG:
+            continue
+        config = tomllib.loads(path.read_text())
+        library = config.get("library", {})
+        cells = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+        if library.get("layout"):
+            cells |= set(library.get("cells", []))
+        for bench in config.get("bench", []):
+            if "deck" in bench:
+                by_deck[(ROOT / bench["deck"]).resolve()] = cells
+    for bench in tomllib.loads(CONFIG.read_text()).get("bench", []):
+        if "deck" in bench:
+            by_deck[(ROOT / bench["deck"]).resolve()] = default
+    return by_deck
+
+
 def drawn_paths(top, subckts, extracted, prefix=""):
     for name, (child, _) in top.items():
         path = prefix + name
@@ -141,6 +167,10 @@ def check_deck(deck, subckts, extracted):
     for name, nets, child in loads:
         if child not in subckts:
             raise LoadsError(f"{name}: subcircuit {child} not found")
+        reached = {top[net.split(".")[0]][0] for net in nets if "." in net and net.split(".")[0] in top}
+        if reached & extracted:
+            raise LoadsError(f"{name}: loads on the extraction of {', '.join(sorted(reached & extracted))}, "
+                             "which brings its own wiring")
         if len(nets) != len(subckts[child]["ports"]):
             raise LoadsError(f"{name}: {len(nets)} nets for {len(subckts[child]['ports'])} ports of {child}")
         for net in nets:
@@ -153,12 +183,13 @@ def main(argv):
     files = sorted((ROOT / "blocks").glob("*.sp")) + sorted((ROOT / "loads").glob("*.sp"))
     subckts = read_subckts(files)
     extracted = extracted_cells()
+    own = deck_extracted(extracted)
     failed = 0
     # include fragments open with their banner and are checked through the decks
     decks = [d for d in sorted((ROOT / "benches").glob("*.sp")) if not d.read_text().startswith("*")]
     for deck in decks:
         try:
-            count = check_deck(deck, subckts, extracted)
+            count = check_deck(deck, subckts, own.get(deck.resolve(), extracted))
             if count:
                 print(f"pass {deck.name}: {count} loads instances")
         except LoadsError as error:

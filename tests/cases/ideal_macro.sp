@@ -39,6 +39,7 @@
 .param boost_dc        = 300
 .param boost_p1        = 10k
 .param boost_p2        = 5meg
+.param boost_p2_n      = 5meg
 .param bias_scale      = 1
 .param bias_tau        = 0
 .param mixer_swap      = 0
@@ -97,14 +98,17 @@ idigital vddd vss {digital_current}
 * Ladder
 * ---------------------------------------------------------------------------
 * Code n passes (n/8)(1 + error) of the input current to out, the rest to the
-* dump. The error is set for codes 1 and 7.
+* dump. The error is set for codes 1 and 7. Its share comes from vss, not the
+* dump, because a dump that gave more than its input would make a runaway
+* common-mode loop with the capacitance on the core's inputs.
 
 .subckt crila_divider vdda vss in out dump gain2 gain1 gain0
 bcode code vss v = (v(gain2, vss) > v(vdda, vss) / 2 ? 4 : 0)
 + + (v(gain1, vss) > v(vdda, vss) / 2 ? 2 : 0) + (v(gain0, vss) > v(vdda, vss) / 2 ? 1 : 0)
 berror error vss v = v(code) > 6.5 ? ladder_error7 : (v(code) < 1.5 ? ladder_error1 : 0)
 vsense in dump 0
-bmove  dump out i = v(code) / 8 * (1 + v(error)) * i(vsense)
+bmove  dump out i = v(code) / 8 * i(vsense)
+bextra vss  out i = v(code) / 8 * v(error) * i(vsense)
 .ends crila_divider
 
 * ---------------------------------------------------------------------------
@@ -188,7 +192,22 @@ rinp inp vcm_in 1meg
 rinn inn vcm_in 1meg
 rop outp_i vcm_in 20meg
 ron outn_i vcm_in 20meg
+xboostp vss drainp sensep crila_boost_stand_in p2={boost_p2}
+xboostn vss drainn sensen crila_boost_stand_in p2={boost_p2_n}
 .ends crila_transconductor
+
+* The boost loop of each side: boost_dc with poles at boost_p1 and p2, from
+* the sense port to the drain port. The minus side's second pole is
+* boost_p2_n, so a case can make either side the worse.
+.subckt crila_boost_stand_in vss drain sense p2=5meg
+bb0 b0 vss v = -boost_dc * v(sense, vss)
+rb1 b0 b1 1k
+cb1 b1 vss {1 / (6.283185307 * boost_p1 * 1k)}
+eb2 b2a vss b1 vss 1
+rb2 b2a b2 1k
+cb2 b2 vss {1 / (6.283185307 * p2 * 1k)}
+edrain drain vss b2 vss 1
+.ends crila_boost_stand_in
 
 .subckt crila_transconductor_bias vdda vss vbp bias_en vbn en_b vcp
 rbp vbp vss 100k

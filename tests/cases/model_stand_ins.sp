@@ -41,3 +41,9 @@ bgmn  vss outn_i i = -500u * v(lagged) * u(v(bias_en) - vdd/2)
 rop   outp_i  vcm_in 10Meg
 ron   outn_i  vcm_in 10Meg
 .ends crila_transconductor
+
+* The core run loads the bias block's ibn_gm with the transconductor's
+* input diode, on a supply of its own.
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+rdiode d s 100k
+.ends sky130_fd_pr__pfet_01v8_lvt

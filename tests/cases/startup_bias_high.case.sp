@@ -6,3 +6,4 @@
 * expect: no bias_settle_us
 * expect: no ibn_ota_ua
 .param bias_scale = 1
+.include tests/cases/startup_stand_in.inc

@@ -7,3 +7,4 @@
 * expect: no bias_settle_us
 * expect: no ibn_ota_ua
 .param bias_scale = 0
+.include tests/cases/startup_stand_in.inc

@@ -14,3 +14,4 @@
 * expect: bias_settle_us = 2.69 +- 0.03
 .param bias_scale = 0.38462
 .param bias_tau   = 1u
+.include tests/cases/startup_stand_in.inc
