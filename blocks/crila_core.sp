@@ -70,4 +70,14 @@ xrdump dump vcm_in vss sky130_fd_pr__res_high_po w=0.35 l=215   $ 200 kOhm, 0.3 
 * transimpedance amplifier, CMFB sensing at the pins
 xota vdda vss tiap tian drvp drvn outp outn vcm ibn_ota bias_en cm_en crila_ota
 xfb  outp outn tiap tian vss crila_tia_feedback
+
+* antenna diodes
+* These ports meet only gates inside the core, and the drawn spines carry
+* more metal than those gates may collect, so each gets the smallest kit diode.
+xant_ref     vss ref     sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+xant_gain2   vss gain2   sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+xant_gain1   vss gain1   sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+xant_gain0   vss gain0   sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+xant_bias_en vss bias_en sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+xant_cm_en   vss cm_en   sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
 .ends crila_core

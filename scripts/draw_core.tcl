@@ -11,6 +11,12 @@ file mkdir $out_dir
 # Stubs are metal2 from a device terminal to its net's metal3 track in the
 # channel beside the row. A net that meets more than one channel, and every
 # port, climbs to its own metal4 spine right of the rows.
+#
+# A gate whose track carries no diffusion of its net would collect the whole
+# track's metal3 before the spine joins it to a driver, which breaks the
+# antenna ratio. Such a gate jumps to its track on metal4 instead, so it meets
+# the long metal only once the driver's junction is on it too. Gate-only
+# ports get a kit diode as well.
 
 set stub_width   0.26
 set stub_clear   0.43
@@ -19,6 +25,8 @@ set track_pitch  0.70
 set spine_width  0.34
 set spine_pitch  0.80
 set channel_edge 0.80
+set jump_step    0.60
+set jump_width   0.30
 
 # ---------------------------------------------------------------------------
 # Primitives
@@ -119,18 +127,36 @@ proc res_reach {l} { return [expr {$l / 2.0 + 1.08}] }
 array set channel {}
 set channels {}
 
+# Channels that mix switching and signal nets, {top bottom} each, so that a
+# rail track stands between the two kinds
+array set channel_order {
+    logic_sd    {{vdda} {vss inp_i inn_i dp_in dn_in}}
+    ota_pmos_sd {{bias_en_b preset vdda} {vss}}
+    ota_nmos_sd {{vss bias_en_b preset nbias vbp2 vbpc vccm vbn2} {}}
+    ota_nmos_gn {{cm_en bias_en bias_en_b preset vss} {}}
+}
+
 proc channel_new {name {top_nets {}} {bottom_nets {}}} {
-    global channel channels
+    global channel channels channel_order
     if {$name ni $channels} { lappend channels $name }
+    if {[info exists channel_order($name)]} {
+        lassign $channel_order($name) top_nets bottom_nets
+    }
     set channel($name,stubs) {}
     set channel($name,top) $top_nets
     set channel($name,bottom) $bottom_nets
     set channel($name,y) {}
 }
 
-proc stub {name net x y} {
+proc channel_order_of {name} {
+    global channel_order
+    if {[info exists channel_order($name)]} { return $channel_order($name) }
+    return {{} {}}
+}
+
+proc stub {name net x y {kind diffusion}} {
     global channel
-    lappend channel($name,stubs) [list $net $x $y]
+    lappend channel($name,stubs) [list $net $x $y $kind]
 }
 
 proc channel_nets {name} {
@@ -141,7 +167,13 @@ proc channel_nets {name} {
         if {[lindex $item 0] ni $used} { lappend used [lindex $item 0] }
     }
     set order {}
-    foreach net [concat $channel($name,top) $used $channel($name,bottom)] {
+    foreach net $channel($name,top) {
+        if {$net in $used && $net ni $order} { lappend order $net }
+    }
+    foreach net $used {
+        if {$net ni $order && $net ni $channel($name,bottom)} { lappend order $net }
+    }
+    foreach net $channel($name,bottom) {
         if {$net in $used && $net ni $order} { lappend order $net }
     }
     return $order
@@ -188,10 +220,13 @@ proc ring {kind x1 y1 x2 y2 rail tie_channel side} {
     if {$kind eq "n"} {
         rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
     }
-    set tie_y [expr {$side < 0 ? $y1 : $y2}]
+    ring_ties $x1 $x2 [expr {$side < 0 ? $y1 : $y2}] $rail $tie_channel
+}
+
+proc ring_ties {x1 x2 y rail tie_channel} {
     foreach tie_x [list [expr {$x1 + 0.6}] [expr {$x2 - 0.6}]] {
-        via1 $tie_x $tie_y x
-        stub $tie_channel $rail $tie_x $tie_y
+        via1 $tie_x $y x
+        stub $tie_channel $rail $tie_x $y
     }
 }
 
@@ -245,7 +280,7 @@ proc mos {device x y up gate_channel diffusion_channel} {
     for {set i 0} {$i < $nf} {incr i} {
         set finger [expr {$x + ($i + 0.5 - $nf / 2.0) * $pitch}]
         via1 $finger $gate_y y
-        stub $gate_channel $gate $finger $gate_y
+        stub $gate_channel $gate $finger $gate_y gate
         rect metal1 [expr {$finger - 0.13}] [expr {$far_y - 0.18}] [expr {$finger + 0.13}] [expr {$far_y + 0.18}]
     }
 }
@@ -282,6 +317,10 @@ proc mos_block {name columns x_left y_top} {
         set y_n [expr {$y - $ring_n - 0.6}]
         set y [expr {$y_n - $ring_n - 0.6}]
         ring p $ring_left [expr {$y_n - $ring_n}] $ring_right [expr {$y_n + $ring_n}] vss ${name}_sd 1
+        # a vss track among the NMOS gates, where the order asks for one
+        if {"vss" in [lindex [channel_order_of ${name}_gn] 0]} {
+            ring_ties $ring_left $ring_right [expr {$y_n - $ring_n}] vss ${name}_gn
+        }
     }
     set y_bottom [channel_at ${name}_gn $y]
 
@@ -306,22 +345,41 @@ proc mos_row {name kind devices x_left y_top} {
 # Spines
 # ---------------------------------------------------------------------------
 
+# Spines from left to right: the reference, gain and enable nets, vss, the
+# signal path, vdda, then bias and the rest by name. A rail spine thus stands
+# between every switching net and every signal net.
+
+set spine_order {
+    ref ref_b phi phi_n
+    gain2 gain1 gain0
+    dp_b2 dp_b2_n dn_b2 dn_b2_n dp_b1 dp_b1_n dn_b1 dn_b1_n dp_b0 dp_b0_n dn_b0 dn_b0_n
+    bias_en bias_en_b cm_en preset
+    vss
+    inp_i inn_i dp_in dn_in dump tiap tian foldp foldn stagep stagen zp zn
+    drvp drvn outp outn vcms
+    vdda
+}
+
 array set spine_x {}
 array set spine_reach {}
 
 proc spines {x_left ports} {
-    global channels channel spine_x spine_pitch
+    global channels channel spine_x spine_pitch spine_order
     array set count {}
     foreach name $channels {
         foreach net [channel_nets $name] { incr count($net) }
     }
     set x $x_left
-    foreach net [concat $ports [lsort [array names count]]] {
+    foreach net [concat $spine_order [lsort [array names count]]] {
         if {[info exists spine_x($net)] || ![info exists count($net)]} continue
         if {$net ni $ports && $count($net) < 2} continue
         set spine_x($net) $x
         set x [expr {$x + $spine_pitch}]
     }
+    puts "spines: [lsort -command {apply {{a b} {
+        global spine_x
+        expr {$spine_x($a) < $spine_x($b) ? -1 : 1}
+    }}} [array names spine_x]]"
     return $x
 }
 
@@ -345,12 +403,23 @@ proc draw_channels {} {
             }
         }
 
+        # nets whose track reaches a junction in this channel
+        set tied {}
+        foreach item $stubs {
+            lassign $item net x y kind
+            if {$kind ne "gate" && $net ni $tied} { lappend tied $net }
+        }
+
         array unset span
         foreach item $stubs {
-            lassign $item net x y
+            lassign $item net x y kind
             set track_y [dict get $tracks $net]
-            rect metal2 [expr {$x - $stub_width / 2}] $y [expr {$x + $stub_width / 2}] $track_y
-            via2 $x $track_y
+            if {$kind eq "gate" && $net ni $tied} {
+                jump $x $y $track_y
+            } else {
+                rect metal2 [expr {$x - $stub_width / 2}] $y [expr {$x + $stub_width / 2}] $track_y
+                via2 $x $track_y
+            }
             if {![info exists span($net)]} { set span($net) [list $x $x] }
             lassign $span($net) low high
             set span($net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
@@ -369,6 +438,21 @@ proc draw_channels {} {
                 [expr {$high + 0.2}] [expr {$track_y + $track_width / 2}]
         }
     }
+}
+
+# gate to track on metal4: the gate's metal2 pad steps off its via1 toward
+# the track and climbs there. The metal3 pad is narrow enough for fingers
+# 0.79 um apart.
+proc jump {x y track_y} {
+    global jump_step jump_width
+    set step [expr {$track_y > $y ? $jump_step : -$jump_step}]
+    set foot [expr {$y + $step}]
+    rect metal2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] [expr {$foot + ($step > 0 ? 0.19 : -0.19)}]
+    via2 $x $foot
+    via3 $x $foot
+    rect metal3 [expr {$x - 0.21}] [expr {$foot - 0.3}] [expr {$x + 0.21}] [expr {$foot + 0.3}]
+    rect metal4 [expr {$x - $jump_width / 2}] $foot [expr {$x + $jump_width / 2}] $track_y
+    via3 $x $track_y
 }
 
 proc draw_spines {y_top ports} {
@@ -461,6 +545,9 @@ foreach d {dp_ dn_} {
 lappend logic_columns [inverter $inverter_n $inverter_p ref ref_b]
 lappend logic_columns [inverter $inverter_n $inverter_p ref_b phi]
 lappend logic_columns [inverter $inverter_n $inverter_p phi phi_n]
+
+# a shorted dummy on the rails keeps the last phase apart from the inputs
+lappend logic_columns [list [concat $switch_p {vdda vdda vdda}] [concat $switch_n {vss vss vss}]]
 foreach {a b gn gp} {
     inp_i dp_in phi   phi_n
     inn_i dn_in phi   phi_n
@@ -488,6 +575,7 @@ set replica_n      {nfet_01v8_lvt 1.5 0.5 1}
 set cascode_bias_p {pfet_01v8_lvt 8 2 2}
 set cascode_bias_n {nfet_01v8 8 1 4}
 set input_half     {nfet_01v8_lvt 16 4 6}
+set input_dummy    {nfet_01v8_lvt 16 4 1}
 set cascode_p      {pfet_01v8_lvt 8 2 1}
 set cascode_n      {nfet_01v8 8 1 2}
 set cm_switch      {pfet_01v8 2 1 1}
@@ -539,15 +627,18 @@ set ota_pmos [devices {
     output_p       drvn      vbp2      vdda
 }]
 
-# input pair as A B B A between the tail units
+# input pair as A B B A between the tail units, with a shorted dummy finger
+# at each end
 set ota_pair [devices {
     bias_n         tail      nbias     vss
     bias_n         tail      nbias     vss
     bias_n         tail      nbias     vss
+    input_dummy    vss       vss       vss
     input_half     foldp     tiap      tail
     input_half     foldn     tian      tail
     input_half     foldn     tian      tail
     input_half     foldp     tiap      tail
+    input_dummy    vss       vss       vss
     bias_n         tail      nbias     vss
     bias_n         tail      nbias     vss
     bias_n         tail      nbias     vss
@@ -603,7 +694,6 @@ set rz_units    8
 set long_pitch  2.2
 set long_shift  1.6
 set mim_gap     4.0
-set mims_in_row 5
 set cf_side     22.4
 set cs_side     27
 set cc_side     27.5
@@ -623,27 +713,26 @@ set long_resistors {
     0.69 150 vctrl    rcm1
 }
 
-# {side top bottom}, p and n sides of each pair as A B B A
-set mims [subst {
-    $cf_side  tiap  outn
-    $cf_side  tian  outp
-    $cf_side  tian  outp
-    $cf_side  tiap  outn
-    $cs_side  vcms  outp
-    $cs_side  vcms  outn
-    $cs_side  vcms  outn
-    $cs_side  vcms  outp
-    $cc_side  zp    drvp
-    $cc_side  zn    drvn
-    $cc_side  zn    drvn
-    $cc_side  zp    drvp
-    $cc_side  zp    drvp
-    $cc_side  zn    drvn
-    $cc_side  zn    drvn
-    $cc_side  zp    drvp
-}]
+# Each array has rows of its own, {side top bottom} a unit, and the p and n
+# units of a pair alternate A B B A in every row, so both sides share one
+# centroid.
+proc abba {side a_top a_bottom b_top b_bottom} {
+    return [list $side $a_top $a_bottom  $side $b_top $b_bottom \
+                 $side $b_top $b_bottom  $side $a_top $a_bottom]
+}
+
+set mim_rows [list \
+    [abba $cf_side tiap outn tian outp] \
+    [abba $cs_side vcms outp vcms outn] \
+    [abba $cc_side zp drvp zn drvn] \
+    [abba $cc_side zp drvp zn drvn]]
+set ccm_row {}
 for {set i 0} {$i < $ccm_units} {incr i} {
-    lappend mims $ccm_side rcm1 vccm
+    lappend ccm_row $ccm_side rcm1 vccm
+    if {[llength $ccm_row] == 15 || $i == $ccm_units - 1} {
+        lappend mim_rows $ccm_row
+        set ccm_row {}
+    }
 }
 
 # string of count units from x_left on centre line y, ends facing side
@@ -727,12 +816,11 @@ proc long_resistors {x_left y_top} {
     return [list [expr {$y + $long_pitch - 1.5}] [expr {$right + 1.0}]]
 }
 
-proc mim_rows {x_left y_top} {
-    global mims mim_gap mims_in_row
+proc mims {x_left y_top} {
+    global mim_rows mim_gap
     set row 0
     set right 0.0
-    while {[set first [expr {$row * $mims_in_row * 3}]] < [llength $mims]} {
-        set units [lrange $mims $first [expr {$first + $mims_in_row * 3 - 1}]]
+    foreach units $mim_rows {
         channel_new mims_$row
         set largest 0.0
         foreach {side top bottom} $units { set largest [expr {max($largest, $side)}] }
@@ -750,6 +838,30 @@ proc mim_rows {x_left y_top} {
 }
 
 # ---------------------------------------------------------------------------
+# Antenna diodes
+# ---------------------------------------------------------------------------
+# Ports that meet only gates inside the core, each with one kit diode in a
+# row of its own above the dividers
+
+set diode_nets {ref gain2 gain1 gain0 bias_en cm_en}
+set diode_pitch 5.0
+
+proc diodes {x_left y_top} {
+    global diode_nets diode_pitch
+    channel_new diodes
+    set cell [device diode_pw2nd_05v5 w 0.45 l 0.45]
+    set y [expr {[channel_at diodes $y_top] - 2.6}]
+    set x [expr {$x_left + 3.0}]
+    foreach net $diode_nets {
+        place $cell $x $y
+        via1 $x $y y
+        stub diodes $net $x $y
+        set x [expr {$x + $diode_pitch}]
+    }
+    return [list [expr {$y - 2.6}] $x]
+}
+
+# ---------------------------------------------------------------------------
 # Core
 # ---------------------------------------------------------------------------
 
@@ -762,6 +874,7 @@ proc core {} {
     set y 0.0
     set right 0.0
     foreach part [list \
+        [list diodes] \
         [list mos_block div $divider_columns] \
         [list mos_block logic $logic_columns] \
         [list mos_row ota_folding p $ota_folding] \
@@ -769,7 +882,7 @@ proc core {} {
         [list mos_row ota_pair n $ota_pair] \
         [list mos_row ota_nmos n $ota_nmos] \
         [list strings] \
-        [list mim_rows] \
+        [list mims] \
         [list long_resistors]] {
         lassign [{*}$part 0.0 $y] y part_right
         set y [expr {$y - 1.0}]

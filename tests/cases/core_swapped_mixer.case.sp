@@ -7,5 +7,6 @@
 .param loop_rf = 100k
 .param loop_rg = 1e12
 .param dm_dc   = 1e6
-.param dm_p1   = 100k
+.param dm_p1   = 200
+.param dm_p2   = 1g
 .param mixer_swap = 1

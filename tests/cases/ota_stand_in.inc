@@ -8,10 +8,13 @@
 * case_cm_rout and none for the difference, so a discharged filter's
 * 160 kOhm pulls that copy's common mode low. The feedback is 100 kOhm from
 * each output to the opposite input. The supply draws case_supply once
-* bias_en is high, case_leak before.
+* bias_en is high, case_leak before, and also feeds the bias input through
+* 100 kOhm. The bias block sinks case_ibn from ibn_ota at the operating
+* point and case_ibn_woken during the transient, while its bias_en is high, so
+* the woken OTA's supply reads case_supply + case_ibn_woken.
 
 .subckt crila_ota vdda vss inp inn outp outn senp senn vcm ibn_ota bias_en cm_en
-rbias ibn_ota vss 100k
+rbias vdda ibn_ota 100k
 
 * differential path
 bd0 d0 vss v = case_dm * (v(inp, inn) + case_offset)
@@ -40,3 +43,17 @@ bsupply vdda vss i = v(bias_en, vss) > v(vdda, vss) / 2 ? case_supply : case_lea
 rfp outn inp 100k
 rfn outp inn 100k
 .ends crila_tia_feedback
+
+.subckt crila_bias vdda vss bias_en vcm vcm_in ibn_gm ibn_ota
+bvcm   vcm     vss v = v(vdda, vss) / 2
+bvcmin vcm_in  vss v = v(vdda, vss) / 2
+bota   ibn_ota vss i = v(bias_en, vss) > v(vdda, vss) / 2 ? (time > 0 ? case_ibn_woken : case_ibn) : 0
+rgm    ibn_gm  vss 100k
+.ends crila_bias
+
+.subckt crila_transconductor_bias vdda vss vbp bias_en vbn en_b vcp
+rbp vdda vbp 100k
+rbn vbn  vss 100k
+ren en_b vss 100k
+rcp vcp  vss 100k
+.ends crila_transconductor_bias
