@@ -51,13 +51,14 @@ $(BUILD)/layout/%.antenna: $(BUILD)/layout/%.gds scripts/antenna_check.sh
 function: sequencer layout
 	$(SIGNOFF) sim signoff/crila.toml function --corner tt_27C_1v80
 
-# Known-answer tests of the benches' own measurements, and the wire loads'
-# inner nets
+# Known-answer tests of the benches' own measurements, the wire loads'
+# inner nets, the model's arithmetic, the sequencer and the antenna check
 test:
 	$(PYTHON) tests/measurements.py
 	$(PYTHON) tests/loads_paths.py
 	$(PYTHON) tests/model_figures.py
 	bash tests/sequencer.sh
+	bash tests/antenna.sh
 
 # Shortest bench of each block at the crossing corners, outside CI
 crossings: sequencer
