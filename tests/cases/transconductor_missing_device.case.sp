@@ -1,9 +1,10 @@
 * ---------------------------------------------------------------------------
 * transconductor_missing_device.case.sp   No M1 to read, so no margins
 * ---------------------------------------------------------------------------
-* The stand-in's halves lack the follower M1 whose operating point the
-* headroom rows read, and Rdeg. The bench must print neither M1's margin
-* nor the gm error. (signoff voids such a run on the ngspice error itself.)
+* The stand-in's halves lack the follower M1 and Rdeg, so none of the
+* nets that the bench's replicas copy exists. The bench must print neither
+* M1's margin nor the gm error. (signoff voids such a run on the ngspice
+* error itself.)
 * bench: transconductor
 * expect: no out_low_margin_mv
 * expect: no m1_margin_mv

@@ -1,49 +1,91 @@
 * ---------------------------------------------------------------------------
-* transconductor_stand_in.inc   Device-level stand-in for the transconductor
+* transconductor_stand_in.inc   Net-level stand-in for the extracted transconductor
 * ---------------------------------------------------------------------------
 * Included by the transconductor cases after they set the case_* parameters.
 * The output current of each side is case_cm +- (case_offset + (1 +
 * case_gm_error) v + case_bend v^2 / vbend) / case_rdeg, where v is the pin
 * difference and vbend is the bench's 2.46 mV step, so the error read at +v
-* and at -v differs by twice case_bend. The headroom devices are level-1
-* MOSFETs held by fixed sources, so Vdsat = Vgs - Vto exactly.
+* and at -v differs by twice case_bend. The stand-in is flat and its inner
+* nets carry the extraction's names, so the bench's replicas copy them as
+* they copy the drawn block's. The kit's devices are level-1 MOSFETs, so
+* Vdsat = Vgs - Vto exactly and a margin Vds - Vdsat is Vdg + 0.5 V for the
+* NMOS and Vgd + 0.5 V for the PMOS. Each side's boost loop runs from its
+* sense port to its drain port with a gain of case_boost_dc_X and poles at
+* case_boost_p1_X and case_boost_p2_X, driven stiffly and sensed at no
+* current, so Tian's return ratio is that gain.
 
 .model case_n nmos level=1 vto=0.5  kp=200u
 .model case_p pmos level=1 vto=-0.5 kp=100u
 
-.subckt case_nfet vgs=0.8 vds=0.5
-vg g 0 {vgs}
-vd d 0 {vds}
-msky130_fd_pr__nfet_01v8_lvt d g 0 0 case_n w=1u l=1u
-.ends case_nfet
+* ---------------------------------------------------------------------------
+* Kit devices
+* ---------------------------------------------------------------------------
+* The inner devices are named as the kit's, so @m.X.msky130_fd_pr__... finds
+* them. The poly resistor is scaled so that the degeneration unit (7.47 by
+* 1.41 um) is case_rdeg; the 69.8 um ladder stand-in is then 9.34 times that.
 
-.subckt case_pfet vgs=0.8 vds=0.5
-vg g 0 {-vgs}
-vd d 0 {-vds}
-msky130_fd_pr__pfet_01v8_lvt d g 0 0 case_p w=1u l=1u
-.ends case_pfet
+.subckt sky130_fd_pr__nfet_01v8_lvt d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+msky130_fd_pr__nfet_01v8_lvt d g s b case_n w=1u l=1u
+.ends sky130_fd_pr__nfet_01v8_lvt
 
-.subckt case_resistor a b r=2k
-rbody a b {r}
-.ends case_resistor
+.subckt sky130_fd_pr__pfet_01v8_lvt d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+msky130_fd_pr__pfet_01v8_lvt d g s b case_p w=1u l=1u
+.ends sky130_fd_pr__pfet_01v8_lvt
 
-.subckt case_half pmos_vds=0.7 m1_vds=0.5 low_vds=0.5 high_vds=0.7 source_vds=0.7
-xmpa  case_pfet vgs=0.9 vds={pmos_vds}
-xm1a  case_nfet vgs=0.8 vds={m1_vds}
-xm1ca case_nfet vgs=0.8 vds=0.6
-xm5a  case_nfet vgs=0.8 vds={low_vds}
-xm6a  case_pfet vgs=0.9 vds={high_vds}
-xmdca case_pfet vgs=0.9 vds={source_vds}
-.ends case_half
+.subckt sky130_fd_pr__res_high_po a b body w=1 l=1
+rbody a b {case_rdeg * (l / w) / (7.47 / 1.41)}
+.ends sky130_fd_pr__res_high_po
+
+* ---------------------------------------------------------------------------
+* Boost loop of one side
+* ---------------------------------------------------------------------------
+* The drain settles at level, where the loop gain acts on the difference.
+
+.subckt case_loop sense drain vss dc=100 p1=10k p2=1meg level=1
+b0 l0 vss v = -dc * (v(sense, vss) - level)
+r1 l0 l1 1k
+c1 l1 vss {1 / (6.283185307 * p1 * 1k)}
+e2 l2a vss l1 vss 1
+r2 l2a l2 1k
+c2 l2 vss {1 / (6.283185307 * p2 * 1k)}
+bdrive drain vss v = level + v(l2, vss)
+.ends case_loop
+
+* ---------------------------------------------------------------------------
+* Transconductor
+* ---------------------------------------------------------------------------
+* M1 runs at Vgs = 0.8 V and every PMOS gate sits 0.9 V below vdda. The nets
+* are placed so that the PMOS source, M1 and the cascode of side X have the
+* margins case_pmos_X, case_m1_X and case_cascode_X, and the plus side's DC
+* source cascode and DC source case_high and case_source at every output
+* level. The copy cascode's margin is outp_i - vcm_in + 0.5 V, set by the
+* bench's own output level.
 
 .subckt crila_transconductor vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i
-ribn ibn_gm vss 100k
++ drainp sensep drainn sensen
 
-* followers 0.6 V below the pins, Rdeg between the sources
-bsourcep source_p vss v = v(inp, vss) - 0.6
-bsourcen source_n vss v = v(inn, vss) - 0.6
-xrdeg    source_p source_n case_resistor r={case_rdeg}
-vdrain   drain_p vss 1.2
+* bias, held by the stand-in
+bgate ibn_gm vss v = v(vdda, vss) - 0.9
+bvcp  vcp    vss v = v(outp_i, vss) + case_high - 0.5
+
+* followers 0.8 V below the pins
+bsourcep source_p vss v = v(inp, vss) - 0.8
+bsourcen source_n vss v = v(inn, vss) - 0.8
+bmidp xplus_mid  vss v = v(source_p, vss) + 0.3 + case_m1_plus
+bmidn xminus_mid vss v = v(source_n, vss) + 0.3 + case_m1_minus
+bvcasp xplus_vcas  vss v = v(vdda, vss) + 0.1 - case_pmos_plus - case_cascode_plus
+bvcasn xminus_vcas vss v = v(vdda, vss) + 0.1 - case_pmos_minus - case_cascode_minus
+
+* boost loops, each drain 0.4 V plus the PMOS margin below vdda
+xloopp sensep drainp vss case_loop dc={case_boost_dc_p} p1={case_boost_p1_p}
++ p2={case_boost_p2_p} level={vdd - 0.4 - case_pmos_plus}
+xloopn sensen drainn vss case_loop dc={case_boost_dc_n} p1={case_boost_p1_n}
++ p2={case_boost_p2_n} level={vdd - 0.4 - case_pmos_minus}
+
+* plus output devices
+bcascode  xplus_cascode  vss v = v(vcm_in, vss) - 0.8
+bhold_cut xplus_hold_cut vss v = v(vcp, vss) + 0.8
+bhold     xplus_hold     vss v = v(ibn_gm, vss) + 0.5 - case_source
 
 * outputs follow bias_en through case_wake_tau
 bon  on  vss v = v(bias_en, vss) > v(vdda, vss) / 2 ? 1 : 0
@@ -58,8 +100,4 @@ ron outn_i vcm_in {case_rout}
 
 * supply: leakage, then the awake current
 bsupply vdda vss i = case_leak + v(lag, vss) * case_supply
-
-xplus  case_half pmos_vds={case_pmos_plus} m1_vds={case_m1_plus}
-+ low_vds={case_low} high_vds={case_high} source_vds={case_source}
-xminus case_half pmos_vds={case_pmos_minus} m1_vds={case_m1_minus}
 .ends crila_transconductor
