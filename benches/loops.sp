@@ -103,18 +103,29 @@ cfiltn   filtn 0 100n
 .option gmin=1e-15
 .csparam supply_level = {vdd}
 
+* Operating-point readback. Each ac analysis solves its own operating point,
+* which at -40 C may fall back to a transient one that leaves the pins on
+* their 100 nF far from vcm_in. These sources are products with a node at
+* 0 V DC and 1 V AC, so their small-signal output in every ac plot is the
+* operating point's pin and common-mode error.
+vreadback readback 0 dc 0 ac 1
+bop_pinp  op_pinp  0 v = (v(inp) - v(vcm_in)) * v(readback)
+bop_pinn  op_pinn  0 v = (v(inn) - v(vcm_in)) * v(readback)
+bop_cm    op_cm    0 v = ((v(outp) + v(outn)) / 2 - v(vcm)) * v(readback)
+
 .control
 set num_threads=1
-save drvp drvn i(vinjp) i(vinjn) drainp drainn i(vprobep) i(vproben) vdda
-+ inp inn vcm_in outp outn vcm
+save drvp drvn i(vinjp) i(vinjn) drainp drainn i(vprobep) i(vproben)
++ op_pinp op_pinn op_cm
 set supply = "$&supply_level"
-let pin_error = 0
-let cm_error = 0
+let op_error = 0
+let op_worst = 0
 
-* Solver settings, tried in turn at each code until the operating point
-* passes the check below. Which one converges at -40 C changes with the code
-* and the corner, with no pattern. A shunt, once set, stays for the codes
-* after it, since ngspice cannot take it away.
+* Solver settings, tried in turn at each code until every ac analysis of
+* that code runs on an operating point that passes the readback. Which one
+* converges at -40 C changes with the code and the corner, with no pattern.
+* A shunt, once set, stays for the codes after it, since ngspice cannot take
+* it away.
 set solver_gmin  = ( 1e-15 1e-12 1e-13 1e-14 1e-12 1e-15 )
 set solver_shunt = ( no    no    no    no    1e12  1e12  )
 set dm_worst = 1000
@@ -139,9 +150,7 @@ foreach code 0 1 2 3 4 5 6 7
   let level = bit0 * $supply
   alter vg0 dc = $&level
 
-  * operating point
-  * A transient operating point leaves the pins on their 100 nF far from
-  * vcm_in and gives margins of another circuit, so such a point is refused.
+  * ac runs, repeated under the next setting while any operating point is off
   set solved = 0
   foreach trial 1 2 3 4 5 6
     if $solved = 0
@@ -151,44 +160,123 @@ foreach code 0 1 2 3 4 5 6 7
       if $shunt_now ne no
         option rshunt=$shunt_now
       end
-      op
-      let pin_error = max(abs(v(inp) - v(vcm_in)), abs(v(inn) - v(vcm_in)))
-      let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
-      if pin_error < 0.02 and cm_error < 0.02
+      let op_worst = 0
+
+      * boost loops, voltage and current runs of each side, at code 0
+      if $code = 0
+        alter vprobep ac = 1
+        ac dec 20 10 10g
+        set run_boost_p_v = $curplot
+        let bv1 = v(drainp)
+        let bi1 = i(vprobep)
+        let op_error = max(max(abs(real(op_pinp[0])), abs(real(op_pinn[0]))), abs(real(op_cm[0])))
+        let op_worst = max(op_worst, op_error)
+        alter vprobep ac = 0
+        alter iprobep ac = 1
+        ac dec 20 10 10g
+        set run_boost_p_i = $curplot
+        let bv2 = v(drainp)
+        let bi2 = i(vprobep)
+        let op_error = max(max(abs(real(op_pinp[0])), abs(real(op_pinn[0]))), abs(real(op_cm[0])))
+        let op_worst = max(op_worst, op_error)
+        alter iprobep ac = 0
+        alter vproben ac = 1
+        ac dec 20 10 10g
+        set run_boost_n_v = $curplot
+        let bv1 = v(drainn)
+        let bi1 = i(vproben)
+        let op_error = max(max(abs(real(op_pinp[0])), abs(real(op_pinn[0]))), abs(real(op_cm[0])))
+        let op_worst = max(op_worst, op_error)
+        alter vproben ac = 0
+        alter iproben ac = 1
+        ac dec 20 10 10g
+        set run_boost_n_i = $curplot
+        let bv2 = v(drainn)
+        let bi2 = i(vproben)
+        let op_error = max(max(abs(real(op_pinp[0])), abs(real(op_pinn[0]))), abs(real(op_cm[0])))
+        let op_worst = max(op_worst, op_error)
+        alter iproben ac = 0
+      end
+
+      * differential voltage and current runs
+      alter vinjp ac = 1
+      alter vinjn ac = -1
+      ac dec 20 100 200meg
+      set run_dm_v = $curplot
+      let dm_v1 = (v(drvp) - v(drvn)) / 2
+      let dm_i1 = (i(vinjp) - i(vinjn)) / 2
+      let op_error = max(max(abs(real(op_pinp[0])), abs(real(op_pinn[0]))), abs(real(op_cm[0])))
+      let op_worst = max(op_worst, op_error)
+      alter vinjp ac = 0
+      alter vinjn ac = 0
+      alter iinjp ac = 1
+      alter iinjn ac = -1
+      ac dec 20 100 200meg
+      set run_dm_i = $curplot
+      let dm_v2 = (v(drvp) - v(drvn)) / 2
+      let dm_i2 = (i(vinjp) - i(vinjn)) / 2
+      let op_error = max(max(abs(real(op_pinp[0])), abs(real(op_pinn[0]))), abs(real(op_cm[0])))
+      let op_worst = max(op_worst, op_error)
+
+      * common-mode voltage and current runs
+      alter iinjp ac = 0
+      alter iinjn ac = 0
+      alter vinjp ac = 1
+      alter vinjn ac = 1
+      ac dec 20 100 200meg
+      set run_cm_v = $curplot
+      let cm_v1 = (v(drvp) + v(drvn)) / 2
+      let cm_i1 = (i(vinjp) + i(vinjn)) / 2
+      let op_error = max(max(abs(real(op_pinp[0])), abs(real(op_pinn[0]))), abs(real(op_cm[0])))
+      let op_worst = max(op_worst, op_error)
+      alter vinjp ac = 0
+      alter vinjn ac = 0
+      alter iinjp ac = 1
+      alter iinjn ac = 1
+      ac dec 20 100 200meg
+      set run_cm_i = $curplot
+      let cm_v2 = (v(drvp) + v(drvn)) / 2
+      let cm_i2 = (i(vinjp) + i(vinjn)) / 2
+      let op_error = max(max(abs(real(op_pinp[0])), abs(real(op_pinn[0]))), abs(real(op_cm[0])))
+      let op_worst = max(op_worst, op_error)
+      alter iinjp ac = 0
+      alter iinjn ac = 0
+
+      if op_worst < 0.02
         set solved = 1
         echo "solver_trial_code$code = $trial"
       end
     end
   end
   if $solved = 0
-    let pin_error_mv = 1000 * pin_error
-    let cm_error_mv = 1000 * cm_error
-    echo "error: no operating point at code $code: pins $&pin_error_mv mV from vcm_in, outputs $&cm_error_mv mV from vcm"
+    let op_worst_mv = 1000 * op_worst
+    echo "error: no operating point at code $code: pins or output common mode $&op_worst_mv mV off"
     quit 1
   end
 
-  * boost loop of each side, at code 0
+  * boost margins of each side
   if $code = 0
-    foreach side p n
-      alter vprobe$side ac = 1
-      ac dec 20 10 10g
-      let bv1 = v(drain$side)
-      let bi1 = i(vprobe$side)
-      set run_boost_v = $curplot
-      alter vprobe$side ac = 0
-      alter iprobe$side ac = 1
-      ac dec 20 10 10g
-      let bv2 = v(drain$side)
-      let bi2 = i(vprobe$side)
-      alter iprobe$side ac = 0
-      let bv1 = {$run_boost_v}.bv1
-      let bi1 = {$run_boost_v}.bi1
+    foreach index 1 2
+      if $index = 1
+        set side = p
+        set run_v = $run_boost_p_v
+        set run_i = $run_boost_p_i
+      else
+        set side = n
+        set run_v = $run_boost_n_v
+        set run_i = $run_boost_n_i
+      end
+      setplot $run_i
+      let bv1 = {$run_v}.bv1
+      let bi1 = {$run_v}.bi1
+      let bv2 = {$run_i}.bv2
+      let bi2 = {$run_i}.bi2
       let boost_t = -1 / (1 - 1 / (2 * (bi1 * bv2 - bv1 * bi2) + bv1 + bi2))
       let boost_db = db(boost_t)
       let boost_phase = 180 / pi * cph(boost_t)
       * The lowest frequency's phase is placed in [-270, 90) deg, since a loop
-      * with two integrators starts at -180 deg and may land on either side of
-      * it. The margin is then wrapped into (-180, 180].
+      * with two integrators starts at -180 deg and may land on either side
+      * of it. The margin is then wrapped into (-180, 180].
       let boost_phase = boost_phase - 360 * floor((boost_phase[0] + 270) / 360)
       let boost_dc_db = boost_db[0]
       let boost_fu = -1
@@ -214,48 +302,16 @@ foreach code 0 1 2 3 4 5 6 7
     end
   end
 
-  * differential voltage and current runs
-  alter vinjp ac = 1
-  alter vinjn ac = -1
-  ac dec 20 100 200meg
-  let dm_v1 = (v(drvp) - v(drvn)) / 2
-  let dm_i1 = (i(vinjp) - i(vinjn)) / 2
-  set run_dm_v = $curplot
-  alter vinjp ac = 0
-  alter vinjn ac = 0
-  alter iinjp ac = 1
-  alter iinjn ac = -1
-  ac dec 20 100 200meg
-  let dm_v2 = (v(drvp) - v(drvn)) / 2
-  let dm_i2 = (i(vinjp) - i(vinjn)) / 2
-  set run_dm_i = $curplot
-
-  * common-mode voltage and current runs
-  alter iinjp ac = 0
-  alter iinjn ac = 0
-  alter vinjp ac = 1
-  alter vinjn ac = 1
-  ac dec 20 100 200meg
-  let cm_v1 = (v(drvp) + v(drvn)) / 2
-  let cm_i1 = (i(vinjp) + i(vinjn)) / 2
-  set run_cm_v = $curplot
-  alter vinjp ac = 0
-  alter vinjn ac = 0
-  alter iinjp ac = 1
-  alter iinjn ac = 1
-  ac dec 20 100 200meg
-  let cm_v2 = (v(drvp) + v(drvn)) / 2
-  let cm_i2 = (i(vinjp) + i(vinjn)) / 2
-  alter iinjp ac = 0
-  alter iinjn ac = 0
-
-  * return ratios and margins
+  * return ratios and margins, measured on the TIA runs' frequencies
+  setplot $run_cm_i
   let dm_v1 = {$run_dm_v}.dm_v1
   let dm_i1 = {$run_dm_v}.dm_i1
   let dm_v2 = {$run_dm_i}.dm_v2
   let dm_i2 = {$run_dm_i}.dm_i2
   let cm_v1 = {$run_cm_v}.cm_v1
   let cm_i1 = {$run_cm_v}.cm_i1
+  let cm_v2 = {$run_cm_i}.cm_v2
+  let cm_i2 = {$run_cm_i}.cm_i2
   let dm_t = -1 / (1 - 1 / (2 * (dm_i1 * dm_v2 - dm_v1 * dm_i2) + dm_v1 + dm_i2))
   let cm_t = -1 / (1 - 1 / (2 * (cm_i1 * cm_v2 - cm_v1 * cm_i2) + cm_v1 + cm_i2))
   let dm_db = db(dm_t)

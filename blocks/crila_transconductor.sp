@@ -79,14 +79,16 @@ xm1d mid pin source source sky130_fd_pr__nfet_01v8_lvt w=16 l=3
 
 * follower cascode gate
 * A replica of M1 on the pin puts shift at the follower source, and 2.5 uA in
-* 70 kOhm holds M1 at a Vds of 0.15 V (ss) to 0.25 V (ff) that follows the
-* signal. A fixed cascode gate would let the signal modulate the M1 Vds and
-* cost 0.8 % of gm.
+* 65 kOhm holds M1 at a Vds that follows the signal. A fixed cascode gate
+* would let the signal modulate the M1 Vds and cost 0.8 % of gm. The lift
+* splits the drain's room between M1 and its cascode; at 70 kOhm the
+* cascode kept 47 mV at ff, 105 C, 1.98 V with the resistors high.
 xmpg vcas vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=10
 + ad=5.8 as=5.8 pd=40.58 ps=40.58                    $ PMOS unit, 2.5 uA
 xmcr vcas vcas lift vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1
 + ad=4.64 as=4.64 pd=32.58 ps=32.58                  $ one finger of the follower cascode
-xrlift lift shift vss sky130_fd_pr__res_high_po w=0.35 l=70   $ 70 kOhm, M1 margin 0.1 V at ss, leaves the cascode room at ff
+xrlifta lift lift_mid vss sky130_fd_pr__res_high_po w=0.35 l=32   $ two units as drawn, 65 kOhm with both heads
+xrliftb lift_mid shift vss sky130_fd_pr__res_high_po w=0.35 l=32
 xmr vdda pin shift shift sky130_fd_pr__nfet_01v8_lvt w=16 l=3
 + ad=4.64 as=4.64 pd=32.58 ps=32.58                  $ one finger of M1, own p-well
 xmsa shift vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2

@@ -423,7 +423,7 @@ set well_row {
 set resistor_row {
     {res 0.35 51.5 20 pin vcm_in}
     {space 4}
-    {res 0.35 35 2 lift shift}
+    {res 0.35 32 2 lift shift}
     {tap vss}
 }
 set mim_row {

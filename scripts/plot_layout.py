@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# plot_layout.py   Picture of the drawn core for the datasheet
+# plot_layout.py   Picture of a drawn block for the datasheet
 # ---------------------------------------------------------------------------
 
 import argparse
