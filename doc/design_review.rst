@@ -309,3 +309,114 @@ work.
      - Precharge switches and a stated pd-high time of 2 s (S1).
      - wakeup bench, fifth start.
 
+
+6 Review of the built macro
+===========================
+
+The macro with its core drawn was reviewed once by reading its netlists,
+benches, scripts and run folders, by single bench runs and by a second
+testbench around the model. The table lists its eleven findings. X2, X3 and
+X10 concern the model's own tests and range, which belong to the views of
+the hard macro and stand open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - X1
+     - The transconductor, OTA and model core benches took their bias from
+       an ideal 5 uA, where the bias block gives 3.5 uA at ss and 7.5 uA at
+       ff. At the real currents the follower cascode kept 20.6 mV at ff, and
+       the model's awake current was 20 % off at ss and ff.
+     - Serious
+     - Every block bench and the model's core run take their bias from
+       crila_bias. The follower cascode and its replica are 16/1 and the
+       lift resistor 70 kOhm.
+     - Rows transconductor_headroom_pmos, transconductor_headroom_m1 and
+       transconductor_headroom_cascode (at least 50 mV each, worse side);
+       the OTA bench's figures at each corner; the model bench's awake
+       current (138.6 uA at ss against 138 uA on transistors).
+   * - X2
+     - The model's agreement row passes with a wrong pole, lag, offset or
+       current, and the model has no test of its own.
+     - Serious
+     - None yet.
+     - Open: ``model_tests`` in ``signoff/pending``.
+   * - X3
+     - The model is linear and unbounded, so an interferer cannot move its
+       interferer row.
+     - Serious
+     - None yet.
+     - Open: ``model_range`` in ``signoff/pending``.
+   * - X4
+     - The core's own row judges the kit's resistor corner, and 57 units of
+       Rf would pass at ff.
+     - Serious
+     - The locked row stays. The core bench also reads Rf from a 50-unit
+       replica of the string in the same run.
+     - Row core_gain_own_rf (+/-0.2 dB) in ``signoff/crila_core.toml``;
+       the ladder-double and replica cases of the core bench.
+   * - X5
+     - Magic's antennacheck found 16 violations in the drawn core, ratios
+       up to 2548 against 400.
+     - Serious
+     - A jump to metal4 beside each gate reached only by a long metal3
+       track, and a kit diode on each port that meets only gates.
+     - ``make layout`` runs the check on every drawn cell and fails on a
+       violation (0 in each of the three); the planted fault
+       antenna_diode_missing; ``tests/antenna.sh``.
+   * - X6
+     - The core bench drove the core from ideal currents and loaded it with
+       the pads alone.
+     - Moderate
+     - The core bench drives the core through the bias block and the
+       transconductor, with the pins on their 1 MOhm bias, and loads each
+       output with 160 kOhm into 100 nF.
+     - Row core_gain_code7 and core_gain_own_rf.
+   * - X7
+     - The Cs and Cc arrays were not interleaved: their p and n centroids
+       lay 68 um and 39 um apart.
+     - Moderate
+     - Each array in rows of its own with A B B A units.
+     - Centroids read from the extraction, in the datasheet's layout
+       section (every pair now coincides).
+   * - X8
+     - Spines were ordered by name, so ref and phi_n ran beside inp_i
+       (16.4 fF from phi_n), and the input pair had no dummies.
+     - Moderate
+     - Spines grouped by kind with vss between the switching and the
+       signal nets and vdda before the bias nets; a rail in every channel
+       that mixes the two kinds; a dummy at each end of the input pair.
+     - Coupling read from the extraction, in the datasheet's layout
+       section (phi_n to inp_i 0.41 fF); the offset row.
+   * - X9
+     - The loops bench printed nothing at the four crossings at -40 C.
+     - Moderate
+     - The boost loops are opened on the block itself through its split
+       drain and sense ports, and the drawn transconductor's own boost
+       bench judges them on its extraction. The loops bench tries six
+       solver settings at each code and refuses an operating point whose
+       pins or output common mode are off.
+     - Rows dm_loop, cm_loop and boost_loop at every corner and crossing
+       (``doc/crossings.md``); row transconductor_boost_loop of
+       ``signoff/crila_transconductor.toml``; the loops_pins_off case.
+   * - X10
+     - The model's core run held vcm at VDD/2 in power-down, where the
+       macro pulls it to vss.
+     - Moderate
+     - The model's core run takes vcm, vcm_in and ibn_ota from the bias
+       block, asleep and awake.
+     - The model's power-down current beside the powerdown bench's is
+       compared in no row yet: open with ``model_tests``.
+   * - X11
+     - The reset test counted unknown outputs only while pd was high, so a
+       counter left out of the clear passed it.
+     - Moderate
+     - The reset test also counts unknowns for 20 cycles after pd falls.
+     - The copy sequencer_count_unreset among the sequencer's test cases
+       (80 unknowns); row sequencer_reset.

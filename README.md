@@ -8,10 +8,12 @@ and gives a differential DC output with a gain of 21.9 to 38.8 dB in seven
 steps (code 1 to 7; code 0 mutes). It runs from 1.62 to 1.98 V and -40 to
 105 C.
 
-The whole macro is on transistors. The core (mixer, both dividers and the
-transimpedance amplifier) is drawn by one Magic script, and every bench that
-instantiates the core simulates the extraction of that layout. The bias
-block and the transconductor are simulated from their schematics.
+The whole macro is on transistors, and every analog block is drawn: the
+bias block, the transconductor and the core (mixer, both dividers and the
+transimpedance amplifier) each have their own Magic script, and every bench
+that instantiates them simulates Magic's capacitance-only extraction of
+their layouts. The divider and OTA block benches simulate those blocks'
+schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -33,8 +35,8 @@ block and the transconductor are simulated from their schematics.
 
 | Block | File | What it does |
 |---|---|---|
-| crila_bias | blocks/crila_bias.sp | beta-multiplier bias with start-up, vcm and vcm_in, follower keeper of vcm_in in power-down |
-| crila_transconductor | blocks/crila_transconductor.sp | gm-boosted level-shifted followers over a 2 kOhm degeneration string; pins tied to vcm_in in power-down |
+| crila_bias | blocks/crila_bias.sp, scripts/draw_bias.tcl | beta-multiplier bias with start-up, vcm and vcm_in, follower keeper of vcm_in in power-down; drawn |
+| crila_transconductor | blocks/crila_transconductor.sp, scripts/draw_transconductor.tcl | gm-boosted level-shifted followers over a 2 kOhm degeneration string; pins tied to vcm_in in power-down; follower drains and level-shift gates as separate ports; drawn |
 | crila_mixer | blocks/crila_mixer.sp | current commutator of transmission gates, make-before-break |
 | crila_divider | blocks/crila_divider.sp | M-2M current ladder of NMOS-and-PMOS units, 3 bits |
 | crila_ota | blocks/crila_ota.sp | folded-cascode OTA with second stage and pin-sensed CMFB |
@@ -45,48 +47,49 @@ block and the transconductor are simulated from their schematics.
 ## Results
 
 The datasheet, `doc/datasheet.md`, gives every figure with its corner,
-its source and the run that made it. The table below is a summary of run S
-of the datasheet: `signoff run signoff/crila.toml` and `signoff run
-signoff/crila_core.toml` as `make check` runs them, both SIGNOFF PASS.
-"Extracted core" means the core is Magic's extraction of its layout
-(capacitance only), with the bias block and the transconductor from their
-schematics; signoff's own table labels these rows "on the schematic", but
-its run folder holds the core as the extraction. Every row of the
-specification is met at every corner.
+its source and the run that made it. The table below summarises run S of
+the datasheet: `signoff run` on each of the four configurations as `make
+check` runs them (the macro, the core, the transconductor and the bias
+block), each SIGNOFF PASS. "Extracted" means the bias block, the
+transconductor and the core are Magic's capacitance-only extractions of
+their layouts; signoff's table words the macro's rows "met" whatever it
+simulated, but its run folders hold the three extractions. Every row of
+the specification is met at every corner.
 
 | Row | Limit | Source | tt 27 C 1.80 V | ss -40 C 1.62 V | ff 105 C 1.98 V |
 |---|---|---|---|---|---|
-| worst gain error, codes 1 to 7 | +/-1 dB | extracted core | 0.025 dB | -0.067 dB | 0.024 dB |
-| quadrature leak | 1 % | extracted core | 0.068 % | 0.088 % | 0.051 % |
-| offset, 3 sigma of 30 samples | +/-10 mV | extracted core | -3.48 mV to +3.22 mV | - | - |
-| dm loop margin | 55 deg | extracted core | 94.3 deg | 92.6 deg | 92.1 deg |
-| cm loop margin | 55 deg | extracted core | 71.7 deg | 73.2 deg | 68.6 deg |
-| boost loop margin | 55 deg | schematic | 88.2 deg | 91.8 deg | 84.2 deg |
-| active power | 0.6 mW | extracted core | 0.368 mW | - | - |
-| power-down current | 1 uA | extracted core | - | - | 0.76 uA |
-| bias start-up | 5 us | schematic | 0.24 us | 0.29 us | 0.25 us |
-| wake-up to ready | 20 us | extracted core | 16 us | 16 us | 16 us |
-| wake-up common mode | 10 mV | extracted core | 1.5 mV | 4.3 mV | 5.3 mV |
-| function (code 7, Rs 15.557 kOhm) | +/-1 dB | extracted core | 0.022 dB | -0.048 dB | -0.003 dB |
-| model agreement, code 7 | 2 % | model against extracted core | 0.057 % | 0.105 % | 0.211 % |
-| interferer (stretch) | 3 % | model | 0.19 % | 0.66 % | 0.16 % |
-| Rs recovery (stretch) | 2 % | model | 0.28 % | 0.79 % | 0.18 % |
-| core alone, code 7 | +/-1 dB | extracted core | -0.008 dB | 0.819 dB | -0.949 dB |
+| worst gain error, codes 1 to 7 | +/-1 dB | extracted | 0.025 dB | -0.068 dB | 0.038 dB |
+| quadrature leak | 1 % | extracted | 0.075 % | 0.097 % | 0.057 % |
+| offset, 3 sigma of 30 samples | +/-10 mV | extracted | -3.35 mV to +3.69 mV | - | - |
+| dm loop margin | 55 deg | extracted | 93.8 deg | 92.4 deg | 91.8 deg |
+| cm loop margin | 55 deg | extracted | 73.0 deg | 74.6 deg | 70.2 deg |
+| boost loop margin | 55 deg | extracted | 89.3 deg | 92.3 deg | 87.2 deg |
+| active power | 0.6 mW | extracted | 0.367 mW | - | - |
+| power-down current | 1 uA | extracted | - | - | 0.77 uA |
+| bias start-up | 5 us | extracted | 0.70 us | 1.09 us | 0.44 us |
+| wake-up to ready | 20 us | extracted | 16 us | 16 us | 16 us |
+| wake-up common mode | 10 mV | extracted | 1.4 mV | 4.9 mV | 5.3 mV |
+| function (code 7, Rs 15.557 kOhm) | +/-1 dB | extracted | 0.021 dB | -0.049 dB | 0.024 dB |
+| model agreement, code 7 | 2 % | model against extracted | 0.120 % | 0.095 % | 0.083 % |
+| interferer (stretch) | 3 % | model | 0.11 % | 0.67 % | 0.35 % |
+| Rs recovery (stretch) | 2 % | model | 0.19 % | 0.79 % | 0.45 % |
+| core alone, code 7 | +/-1 dB | extracted | -0.016 dB | 0.791 dB | -0.956 dB |
+| core against its own Rf (project) | +/-0.2 dB | extracted | -0.009 dB | -0.027 dB | -0.008 dB |
+| drawn transconductor, boost loop | 55 deg | extracted | 89.0 deg | 92.3 deg | 86.7 deg |
+| drawn bias block, start-up | 5 us | extracted | 0.70 us | 1.09 us | 0.44 us |
 | sequencer bench and reset test | 0 | RTL in Icarus | 0 failures, 0 unknowns | - | - |
 | sequencer on the routed netlist | 0 | gate level in Icarus | 0 failures | - | - |
-| flow: route violations, setup and hold slack (5 % derate) | 0, at least 0 | OpenROAD | 0; slow 797.56 / 1.35 ns; fast 799.04 / 0.23 ns | - | - |
+| flow: route violations, setup and hold slack (5 % derate) | 0, at least 0 | OpenROAD | 0; slow 797.6 / 1.35 ns; fast 799.0 / 0.23 ns | - | - |
 
-The wake-up time is 16 us at the first power-up start, whose long steps
-while pd is high round ready's edge to the next half microsecond; the
-other starts read 15.50 us. The core alone is judged against the nominal
-100 kOhm of Rf, so it follows the resistor corner, and its ff figure sits
-0.05 dB inside the limit. The drawn core is about 232 x 485 um (112,230
-um2) with 8.06 pF of extracted wiring capacitance, and passes DRC, LVS and
-the planted layout fault. Four faults are planted and caught: a divider
-slip (divider_full_current), a missing via3 on every MIM top plate (LVS),
-the transconductor's outputs crossed into the core in the macro's wiring
-(model_agreement, about 200 %) and the synchroniser's flops cleared on the
-clock instead of asynchronously (sequencer_bench, 382 failures).
+The core alone is judged against the nominal 100 kOhm of Rf, so it follows
+the resistor corner, and its ff figure sits 0.04 dB inside the limit;
+against a replica of its own string it is within 0.03 dB. Five faults are
+planted and caught: a divider slip (divider_full_current), a missing via3
+on every MIM top plate (LVS), a missing antenna diode on gain0 (the
+antenna check), the transconductor's outputs crossed into the core in the
+macro's wiring (model_agreement, about 200 %) and the synchroniser's flops
+cleared on the clock instead of asynchronously (sequencer_bench, 428
+failures).
 
 The sequencer's RTL runs as logic inside ngspice (d_cosim with a Verilator
 build), behind kit buffer cells on transistors at each pin and enable; see
@@ -96,9 +99,8 @@ cycles later and ready 10 cycles after cm_en. This departs from the 6 and
 loop needs the time to settle. The same RTL goes through the stock
 OpenROAD flow (`scripts/flow.sh`, a command bench of the sign-off).
 
-One item stands open in `signoff/pending`: at the four crossings at -40 C
-the loops bench's operating point falls back to a transient one and
-prints no figure (`doc/crossings.md`).
+The items open in `signoff/pending` are parts not built yet: the assembled
+hard macro with its views, and the model's own tests and range.
 
 ![Core layout](doc/crila_core_layout.png)
 
@@ -115,9 +117,10 @@ off; SIGNOFF OPEN means that everything failing is on the pending list.
 ```
 make function     # main job: the macro woken by its sequencer at typical,
                   # printing the demodulated output and the gain
-make layout       # the core's layout, build/layout/crila_core.gds
+make layout       # the three drawn blocks in build/layout/, each through
+                  # Magic's antenna check, which fails on any violation
 make check        # the tests: sequencer build, layout, measurement tests,
-                  # signoff of the macro and of the drawn core
+                  # signoff of the macro and of each drawn block
 make crossings    # each block's shortest bench at the crossing corners,
                   # outside CI (doc/crossings.md)
 make flow         # the sequencer through the OpenROAD flow, alone
@@ -130,6 +133,8 @@ function runs at Rs of 9.683, 12.5, 15.557, 20 and 24.89 kOhm:
 signoff sim signoff/crila.toml function --corner tt_27C_1v80 --at rs=15.557k --out build/datasheet/rs_15.557k
 python3 scripts/plot_datasheet.py --spec build/signoff/crila/spec --rs-runs build/datasheet/rs_*k --out doc
 python3 scripts/plot_layout.py
+python3 scripts/plot_layout.py --gds build/layout/crila_transconductor.gds --cell crila_transconductor --out doc/crila_transconductor_layout.png --width 700
+python3 scripts/plot_layout.py --gds build/layout/crila_bias.gds --cell crila_bias --out doc/crila_bias_layout.png
 ```
 
 After the supplies first come up, pd must stay high for at least 2 s. In
@@ -153,13 +158,33 @@ behavioural stand-ins with known answers (`tests/cases/`), among them a
 macro that never wakes and one whose ready or cm_en falls inside a window.
 
 The core bench (`benches/core.sp`, in `signoff/crila_core.toml`) drives the
-drawn core alone with a differential 1 kHz current at code 7. The loops
-bench instantiates the extracted core and breaks each loop between the
-OTA's drive ports and the output ports. The divider and OTA benches
-simulate those blocks from their schematics, with the wire loads and MIM
-bottom plates of `loads/` placed beside them on their inner nets;
-`tests/loads_paths.py` fails if a load lands on no net or a drawn block is
-simulated from its schematic without its loads.
+drawn core alone at code 7 with a differential 1 kHz current, injected at
+the outputs of the bias block and transconductor (from their schematics,
+with their loads), whose pins sit on their 1 MOhm bias, so the core sees
+the transconductor's output resistance. Each output carries the pad and
+160 kOhm into 100 nF. The bench also reads Rf from a 50-unit replica of
+the string in the same run and prints the core's error against it. The
+boost bench (`benches/boost.sp`, in `signoff/crila_transconductor.toml`)
+opens each follower's boost loop on the drawn transconductor between its
+drain and sense ports, biased by the bias block's schematic, and the
+startup bench (in `signoff/crila_bias.toml` and the macro's configuration)
+starts the drawn bias block from a supply ramp and from bias_en, loaded by
+the input devices of the blocks it biases.
+
+The loops bench instantiates the extracted blocks and breaks each TIA loop
+between the OTA's drive ports and the output ports, and each boost loop
+between the transconductor's drain and sense ports. Each ac analysis
+solves its own operating point, which at -40 C can fall back to a
+transient one, so the bench reads the pins' and the output common mode's
+error back from every ac plot, tries six solver settings at each code, and
+stops if none gives a true operating point. The transconductor bench reads
+its headroom margins from replica devices that copy the extraction's
+terminal voltages, because the extraction renumbers its devices. The
+divider and OTA benches simulate those blocks from their schematics, with
+the wire loads and MIM bottom plates of `loads/` placed beside them on
+their inner nets; `tests/loads_paths.py` fails if a load lands on no net,
+on an extracted block, or if a drawn block is simulated from its schematic
+without its loads.
 
 The model bench (`benches/model.sh`) runs the extracted core and the
 front end (bias block and transconductor) as block runs, writes the
@@ -176,14 +201,22 @@ it only by `signoff sim`.
 
 ## Layout
 
-`scripts/draw_core.tcl` places the kit's generated devices and wires them
-by explicit coordinates, with metal2 stubs to one metal3 track per net
-beside each row and a metal4 spine for every net that leaves its row. The
-two dividers share one PMOS and one NMOS row in common centroid, with a
-dummy at each end; the OTA's input pair and folding sources are in common
-centroid, and each MIM array interleaves its p and n units. Every row has
-its tap ring, and every port is labelled on metal4 in the top cell.
-`scripts/plot_layout.py` draws `doc/crila_core_layout.png` from the GDS.
+Each drawn block has its own script, `scripts/draw_core.tcl`,
+`scripts/draw_transconductor.tcl` and `scripts/draw_bias.tcl`, which places
+the kit's generated devices and wires them by explicit coordinates. In the
+core, metal2 stubs reach one metal3 track per net beside each row, and a
+metal4 spine carries every net that leaves its row. Spines and tracks are
+grouped by what they carry, with a rail between the switching nets and the
+signal nets. The two dividers share one PMOS and one NMOS row in common
+centroid with dummies, the OTA's input pair and folding sources are in
+common centroid, and each MIM array sits in A B B A rows whose p and n
+centroids coincide. The transconductor's halves are mirrored about Rdeg,
+with each side's M2 and copy, and PMOS and DC sources, interdigitated. The
+bias block interdigitates the beta multiplier's pair and interleaves the
+vcm dividers' units. Every port is labelled on metal in the top cell, and
+`make layout` fails on any antenna violation of Magic's antennacheck
+(`scripts/antenna_check.sh`, tested by `tests/antenna.sh`).
+`scripts/plot_layout.py` draws the layout plots in `doc/` from the GDS.
 
 Wall time of each bench at each corner in run S, one ngspice thread a run,
 with signoff running its runs side by side on an 8-core machine:

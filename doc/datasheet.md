@@ -40,9 +40,10 @@ dump and mutes the output.
           +---------+                   +-----------+
 ```
 
-The mixer, both dividers and the TIA form the core, which is drawn by a
-Magic script from the kit's device generators. The bias block and the
-transconductor are hand-written SPICE, and the sequencer is SystemVerilog.
+The mixer, both dividers and the TIA form the core. The core, the
+transconductor and the bias block are hand-written SPICE, and each is drawn
+by its own Magic script from the kit's device generators. The sequencer is
+SystemVerilog.
 
 ## 2 Pins
 
@@ -83,19 +84,19 @@ passives), slow (ss, -40 C, 1.62 V, resistors and capacitors high) and fast
 ## 4 Electrical characteristics
 
 Every figure in this datasheet comes from one of the runs listed below, and
-each table names its source. "Extracted core" means the mixer, dividers and
-TIA are Magic's extraction of the drawn core (capacitance only), with the
-bias block and the transconductor simulated from their schematics with
-estimated wire loads and junction areas. signoff's own tables label these
-rows "on the schematic", but its run folder holds the core as the
-extraction.
+each table names its source. "Extracted" means that the bias block, the
+transconductor and the core are Magic's capacitance-only extractions of
+their layouts, the only blocks left as schematics being the sequencer's
+kit buffer cells (the kit's own netlists) and, in their own block benches,
+the divider and the OTA (with estimated wire loads and junction areas).
+The extractions hold no well junctions (section 8).
 
 | Run | What was run |
 |---|---|
-| S | `signoff run signoff/crila.toml` and `signoff run signoff/crila_core.toml`, as `make check` runs them, on the tree of the commit that last changed this datasheet |
+| S | `signoff run` on each configuration in `signoff/` (the macro, the core, the transconductor and the bias block), as `make check` runs them, on the tree of the commit that last changed this datasheet |
 | R | `signoff sim signoff/crila.toml function --corner tt_27C_1v80 --at rs=...` at five values of Rs |
-| N | `signoff sim signoff/crila.toml noise` at each corner |
-| X | the crossing runs of doc/crossings.md (`signoff sim scripts/crossings.toml`) |
+| N | `signoff sim signoff/crila.toml noise` at each corner, before the bias block and the transconductor were drawn |
+| X | the crossing runs of doc/crossings.md (`signoff sim scripts/crossings.toml`), extracted |
 
 The plots are made by `scripts/plot_datasheet.py` from the run folders of
 runs S and R. The table below gives the specification's rows at the three
@@ -103,22 +104,22 @@ corners (run S). Gain errors are against 2 (Rf/Rdeg) n/8 with the nominal Rf and
 
 | Parameter | Limit | Source | tt, 27 C, 1.80 V | ss, -40 C, 1.62 V | ff, 105 C, 1.98 V |
 |---|---|---|---|---|---|
-| Gain error, code 1 (21.94 dB) | +/-1 dB | extracted core | 0.016 dB | -0.067 dB | 0.012 dB |
-| Gain error, code 4 (32.04 dB) | +/-1 dB | extracted core | 0.025 dB | -0.035 dB | 0.016 dB |
-| Gain error, code 7 (38.84 dB) | +/-1 dB | extracted core | 0.018 dB | -0.053 dB | 0.008 dB |
-| Worst gain error over codes 1 to 7 | +/-1 dB | extracted core | 0.025 dB | -0.067 dB | 0.024 dB |
-| Mute, code 0 against code 7 | - | extracted core | 2.4e-7 % | 9.6e-8 % | 5.4e-8 % |
-| Quadrature output (90 deg input) | at most 1 % | extracted core | 0.068 % | 0.088 % | 0.051 % |
-| Output offset, code 7, 3 sigma of 30 mismatch samples | +/-10 mV | extracted core, schematic mismatch | -3.48 to +3.22 mV | - | - |
-| Differential loop phase margin, worst code | at least 55 deg | extracted core | 94.3 deg | 92.6 deg | 92.1 deg |
-| Common-mode loop phase margin, worst code | at least 55 deg | extracted core | 71.7 deg | 73.2 deg | 68.6 deg |
-| Transconductor boost loop phase margin | at least 55 deg | schematic | 88.2 deg | 91.8 deg | 84.2 deg |
-| Active power | at most 0.6 mW | extracted core | 0.368 mW | - | - |
-| Power-down current of vdda, clock stopped | at most 1 uA | extracted core | - | - | 0.76 uA |
-| Bias start-up, supply at 90 % to 5 % of final current | at most 5 us | schematic | 0.24 us | 0.29 us | 0.25 us |
-| Wake-up, pd falling to ready | at most 20 us | extracted core | 16 us | 16 us | 16 us |
-| Output common mode from ready to 40 us | within 10 mV of VDD/2 | extracted core | 1.5 mV | 4.3 mV | 5.3 mV |
-| Function: sensor bench, Rs 15.557 kOhm, code 7 | +/-1 dB | extracted core | 0.022 dB | -0.048 dB | -0.003 dB |
+| Gain error, code 1 (21.94 dB) | +/-1 dB | extracted | 0.015 dB | -0.068 dB | 0.030 dB |
+| Gain error, code 4 (32.04 dB) | +/-1 dB | extracted | 0.025 dB | -0.037 dB | 0.035 dB |
+| Gain error, code 7 (38.84 dB) | +/-1 dB | extracted | 0.017 dB | -0.054 dB | 0.030 dB |
+| Worst gain error over codes 1 to 7 | +/-1 dB | extracted | 0.025 dB | -0.068 dB | 0.038 dB |
+| Mute, code 0 against code 7 | - | extracted | 6.0e-8 % | 2.9e-7 % | 1.3e-8 % |
+| Quadrature output (90 deg input) | at most 1 % | extracted | 0.075 % | 0.097 % | 0.057 % |
+| Output offset, code 7, 3 sigma of 30 mismatch samples | +/-10 mV | extracted, schematic mismatch | -3.35 to +3.69 mV | - | - |
+| Differential loop phase margin, worst code | at least 55 deg | extracted | 93.8 deg | 92.4 deg | 91.8 deg |
+| Common-mode loop phase margin, worst code | at least 55 deg | extracted | 73.0 deg | 74.6 deg | 70.2 deg |
+| Transconductor boost loop phase margin, worse side | at least 55 deg | extracted | 89.3 deg | 92.3 deg | 87.2 deg |
+| Active power | at most 0.6 mW | extracted | 0.367 mW | - | - |
+| Power-down current of vdda, clock stopped | at most 1 uA | extracted | - | - | 0.77 uA |
+| Bias start-up, supply at 90 % to 5 % of final current | at most 5 us | extracted | 0.70 us | 1.09 us | 0.44 us |
+| Wake-up, pd falling to ready | at most 20 us | extracted | 16 us | 16 us | 16 us |
+| Output common mode from ready to 40 us | within 10 mV of VDD/2 | extracted | 1.4 mV | 4.9 mV | 5.3 mV |
+| Function: sensor bench, Rs 15.557 kOhm, code 7 | +/-1 dB | extracted | 0.021 dB | -0.049 dB | 0.024 dB |
 
 The wake-up time is the worst of five starts. Four read 15.50 us, and the
 first power-up start reads 16 us because its long steps while pd is high
@@ -130,9 +131,13 @@ the project judge (run S, at the worst corner of each).
 | Parameter | Project limit | Source | Figure |
 |---|---|---|---|
 | Ladder ratio against n/8 at +/-3.2 uA, worst code | at most 2 % | schematic | 0.99 % (ss) |
-| Transconductor PMOS source headroom, Vsd - Vdsat | at least 50 mV | schematic | 214 mV (ss) |
-| Transconductor follower headroom, Vds - Vdsat | at least 50 mV | schematic | 102 mV (ff) |
-| Core alone, demodulated gain at code 7 against 2 Rf (7/8) (2/pi) | +/-1 dB | extracted core | -0.008 dB (tt), +0.819 dB (ss), -0.949 dB (ff) |
+| Transconductor PMOS source headroom, Vsd - Vdsat, worse side | at least 50 mV | extracted | 257 mV (ss) |
+| Transconductor follower headroom, Vds - Vdsat, worse side | at least 50 mV | extracted | 93 mV (ss) |
+| Transconductor follower cascode headroom, worse side | at least 50 mV | extracted | 110 mV (ff) |
+| Drawn transconductor alone, boost loop, worse side | at least 55 deg | extracted | 86.7 deg (ff) |
+| Drawn bias block alone, start-up | at most 5 us | extracted | 1.09 us (ss) |
+| Core alone, demodulated gain at code 7 against 2 Rf (7/8) (2/pi) | +/-1 dB | extracted | -0.016 dB (tt), +0.791 dB (ss), -0.956 dB (ff) |
+| Core alone, against a 50-unit replica of Rf in the same run | +/-0.2 dB | extracted | -0.009 dB (tt), -0.027 dB (ss), -0.008 dB (ff) |
 
 The core alone is judged against the nominal Rf, so it follows the resistor
 corner. In the macro the ratio Rf/Rdeg holds, and the gain rows above are
@@ -143,7 +148,7 @@ within 0.07 dB.
 Figure 1 shows the gain at each code and corner with its error below (run
 S, extracted core). Figure 2 shows the demodulated output at code 7 against
 the sensor's resistance, with the ideal divider and gain as the line (run
-R, extracted core, typical corner). The points sit up to 0.6 % under the
+R, core extracted, bias block and transconductor from their schematics before they were drawn, typical corner). The points sit up to 0.6 % under the
 line at high Rs, because the 1 MOhm bias resistor at each pin loads the
 sensor divider.
 
@@ -164,7 +169,7 @@ its state when the clock stops.
 
 The clock may stop once ready is high, and every bench but the wake-up
 and start-up benches stops it two cycles later. In power-down the analog
-blocks draw 0.76 uA at ff, 105 C, 1.98 V (run S). A keeper of at most
+blocks draw 0.77 uA at ff, 105 C, 1.98 V (run S, extracted). A keeper of at most
 100 nA holds vcm_in near VDD/2, and a switch in each input half ties the pin
 to vcm_in, so the coupling capacitors stay charged and the next wake-up
 starts from VDD/2.
@@ -186,19 +191,20 @@ and the loop is released at cm_en, is back within 10 mV of VDD/2 about
 
 The TIA's differential and common-mode loops are opened between the OTA's
 output stage and the pins, where Rf, the CMFB sense and the 10 pF pad
-meet, and the transconductor's boost loop is opened at the follower drain.
-Each is measured by Tian's method at every code. Figure 4 shows both TIA
-loops at code 7 at each corner (run S, extracted core).
+meet, and each of the transconductor's boost loops between its follower
+drain and the level-shift gate that senses it, which are separate ports of
+the drawn block. Each is measured by Tian's method, the TIA loops at every
+code. Figure 4 shows both TIA loops at code 7 at each corner (run S,
+extracted).
 
 ![Loop gains](loop_gains.png)
 
-At the four crossings at 105 C of doc/crossings.md (run X, before the
-ready change, which the loops bench does not see) the common-mode margin
-is 69.8 to 76.6 deg and the differential margin 91.8 deg or more. At the
-four crossings at -40 C the loops bench's operating point falls back to a
-transient one and it prints no figure; the codes that converged there read
-64.1 to 72.0 deg of common-mode margin. This stands open in
-signoff/pending.
+At the eight crossings of doc/crossings.md (run X, extracted) the
+differential margin is 81.9 deg or more, the common-mode margin 67.2 deg or
+more and the boost margin 63.6 deg or more, each least at ss, -40 C,
+1.62 V with the resistors and capacitors low. At -40 C some operating
+points need another solver setting, which the loops bench tries in turn,
+checking the pins and the output common mode in every ac analysis.
 
 ## 7 Input noise
 
@@ -234,19 +240,76 @@ typical.
 
 ## 8 Layout
 
-The core (mixer, both dividers, OTA, Rf strings, Cf and dump keeper) is
-drawn by `scripts/draw_core.tcl` from the kit's device generators. The
-dividers share one PMOS and one NMOS row in common centroid with dummies,
-the OTA's input pair and folding sources are in common centroid, and each
-MIM array interleaves its p and n units. It measures about 232 um by 485
-um (112,230 um2, signoff's area) with 8.06 pF of extracted wiring
-capacitance, and passes
-DRC, LVS and the planted layout fault (run S, `signoff/crila_core.toml`).
-Ports are labelled on metal4. Figure 5 is drawn from the GDS by
-`scripts/plot_layout.py`. The bias block and the transconductor are not
-drawn yet.
+Every analog block is drawn by its own Magic script from the kit's device
+generators, and every bench that instantiates a drawn block simulates its
+capacitance-only extraction. The sizes below are signoff's areas and
+extracted wiring capacitances (runs of `signoff run` on each block's own
+configuration, each SIGNOFF PASS on DRC, LVS and extraction).
+
+| Block | Script | Size | Area | Wiring |
+|---|---|---|---|---|
+| crila_core (mixer, dividers, OTA, Rf, Cf, dump keeper) | scripts/draw_core.tcl | 231.3 x 525.2 um | 121,650 um2 | 8.33 pF |
+| crila_transconductor | scripts/draw_transconductor.tcl | 395.4 x 300.5 um | 118,820 um2 | 4.04 pF |
+| crila_bias | scripts/draw_bias.tcl | 265.1 x 107.3 um | 28,663 um2 | 2.16 pF |
+
+In the core, the two dividers share one PMOS and one NMOS row in common
+centroid with dummies, and the OTA's input pair and folding sources are in
+common centroid with a dummy finger at each end of the pair. Each MIM array
+sits in rows of its own with A B B A units, so the centroids of its p and n
+units coincide. The table below gives the unit centres read from the
+extraction (Magic's device positions, averaged per pair of plates).
+
+| Array | Units | p side (x, y) | n side (x, y) |
+|---|---|---|---|
+| Cf | 2 + 2 of 22.4 um | 51.07, -298.66 um | 51.07, -298.66 um |
+| Cs | 2 + 2 of 27 um | 60.27, -331.06 um | 60.27, -331.06 um |
+| Cc | 4 + 4 of 27.5 um | 61.27, -384.66 um | 61.27, -384.66 um |
+
+The metal4 spines are grouped by what they carry: the reference and its
+phases, the gain bits and divider bit lines, and the enables first, then a
+vss spine, the signal nets, a vdda spine and the bias nets. Every channel
+that holds both switching and signal tracks has a rail between them. The
+next table gives the coupling from the switching nets (ref, its buffered
+phases, the gain bits, the divider bit lines and the enables) to each
+signal net, summed from the extraction's coupling capacitors.
+
+| Signal net | Coupling from switching nets | Largest single aggressor |
+|---|---|---|
+| inp_i | 2.29 fF | phi_n, 0.41 fF |
+| inn_i | 2.04 fF | phi_n, 0.21 fF |
+| mixp | 3.17 fF | phi_n, 0.26 fF |
+| mixn | 4.80 fF | gain2, 1.54 fF |
+| tiap | 2.17 fF | - |
+| tian | 2.28 fF | bias_en_b, 0.09 fF |
+
+The gain2 to mixn coupling is not explained yet. gain2 is static in
+operation, so it carries no charge into the signal path.
+
+In the transconductor the two halves are mirrored about Rdeg, each side's
+shunt device M2 and its copy are interdigitated, and so are each side's
+PMOS source and DC source. M1 and its replicas sit in isolated p-wells over
+deep n-well, each well tied to the source it holds. Rb is drawn as 20
+series units of one width. In the bias block the beta multiplier's unit
+diode and its K = 4 group are interdigitated with dummies (D O B B A B B O
+D), the PMOS mirror is eight fingers in A A B B B B A A order, and the vcm
+and vcm_in divider units are stacked in the order vcm, vcm_in, vcm, vcm,
+vcm_in, vcm, so both dividers share one centroid.
+
+signoff runs no antenna rules, so `make layout` runs Magic's antennacheck
+on every drawn cell and fails on any violation. Every gate that only a long
+track reaches has a jump to metal4 beside it, and each core port that meets
+only gates has a kit diode; all three cells report 0 violations. Magic's
+extraction makes no device of the well junctions (deep n-well to
+substrate, n-well to substrate), so the extracted runs leave them out. At
+ff, 105 C, 1.98 V they carry about 1 nA of the transconductor's leakage.
 
 ![Core layout](crila_core_layout.png)
+
+![Transconductor layout](crila_transconductor_layout.png)
+
+![Bias block layout](crila_bias_layout.png)
+
+Figures 5 to 7 are drawn from the GDS by `scripts/plot_layout.py`.
 
 ## 9 Real-number model
 
@@ -317,10 +380,10 @@ The flow takes about a minute.
 
 ## 11 Open items
 
-Every row of the specification is met at the three corners in run S.
-One item of the project stands open in signoff/pending: at the four
-crossings at -40 C the loops bench prints no figure, because its operating
-point falls back to a transient one (section 6 and doc/crossings.md). The
-bias block and the transconductor are simulated from their schematics
-with estimated wire loads, since only the core is drawn. A dual-phase
-quadrature channel is not part of this macro.
+Every row of the specification is met at the three corners in run S, and
+every row of the loops bench at the eight crossings in run X. The items
+still open in signoff/pending belong to the views of the hard macro: the
+assembled macro with its GDS, LEF and power-down row, the model's own
+known-answer tests and its rows against the transistors' supply current,
+quadrature, power-down current and ready time, and the model's range and
+noise. A dual-phase quadrature channel is not part of this macro.

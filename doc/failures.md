@@ -27,6 +27,29 @@ the fix. Figures are from schematic runs unless an entry says otherwise.
   with only the parasitic load. Fix: a 4 pF MIM capacitor at the follower
   drain; the loops bench prints 85.5 to 92.2 deg.
 
+- **Follower cascode out of saturation at ff with the bias block's
+  currents.** With ibn_gm from the bias block (7.5 uA at ff against 5 uA)
+  the cascode xm1ca kept 20.6 mV of Vds - Vdsat at ff. Narrowing M3 to
+  w = 5 um gave 140 mV but cost the boost loop 30 deg (56 deg at ff) and
+  took gm to -0.66 % at ss. M3 as regular Vt gave 163 mV but left the PMOS
+  source 122 mV at ss and gm -2.56 %. Fix: the cascode and its replica
+  4 times wider (16/1), with the lift resistor at 70 kOhm: 92.7 mV at ff,
+  gm error within 0.4 %.
+- **Boost loop of 17 deg on a bench whose pins hung on vcm_in.** vcm_in is
+  a 50 kOhm node, so M1's gate followed its source through Cgs. Fix: the
+  bench holds the pins at vcm_in's level through a source, the AC ground
+  that the 100 nF coupling capacitors give in the macro.
+- **Drawn PMOS row shorted vdda to the substrate.** A parameter of the row
+  procedure was overwritten inside it, so no n-well was drawn and the row's
+  taps came out p-type. LVS found it. Fix: the parameter was renamed.
+- **Latch-up and area rules.** LU.2.1 (n-diffusion in a deep n-well more
+  than 15 um from a p-tap), LU.3 (p-diffusion more than 15 um from an
+  n-tap) and met3.6 at the MIM top-plate via. Fix: a second p-tap inside
+  each deep n-well, a tap between every PMOS, a larger metal3 pad.
+- **Antenna on the power-down gate.** One metal2 gate lane crossed the whole
+  centre to xoffn (ratio 472). Fix: that row's gate lanes reach only the
+  plus side's column.
+
 ## OTA
 
 - **No headroom for regular-Vt folding sources.** A 6/20 pfet_01v8 needs
@@ -155,6 +178,24 @@ the fix. Figures are from schematic runs unless an entry says otherwise.
   corners moved by up to 10 us. Fix: windows are taken on the time vector,
   and the first power-up start's edges are set by pulse delays only.
 
+## Bias block layout
+
+- **Current moved by the finger width.** Drawing each 16/4 LVT NMOS of the
+  beta multiplier as four 4 um fingers raised the current by 3 % at tt and
+  4 % at ff, which a finger-split copy of the schematic reproduced. Fix: one
+  16 um finger per unit, as in the schematic.
+- **Antenna on two gate-only tracks.** metal3 tracks to far spines gave
+  ratios of 814 on xsk (st) and 476 on xcp (bias_on). Fix: a metal2 riser
+  through a gap in the row ties each track to its net's track beside the
+  driving diffusion.
+- **LU.2.** The 16 um devices sat more than 15 um from their only tap.
+  Fix: a second tap strip on the gate side of the row.
+- **Wells and wiring larger than estimated.** The drawn wells are 785 um2
+  at keep_mid (407 estimated) and 3159 um2 at vdda (2097), and the
+  extraction gives 165 fF on vbn where 20 fF was estimated. The well
+  diodes are now sized from the drawn wells, and they sit with the
+  schematic's loads, because Magic's extraction makes no device of them.
+
 ## Core layout
 
 These were met while writing the core's Magic script; each was found by
@@ -184,12 +225,46 @@ the drawn checks of `signoff run signoff/crila_core.toml`.
   24 um, and four zero-resistor units a side where it has six. The sizes
   were literals in the script. Fix: every MIM size and unit count is a
   variable at the top of the script's section.
+- **16 antenna violations.** Gates reached only by a long metal3 track,
+  joined to their driver through the metal4 spine alone, gave ratios up to
+  2548 against 400. Fix: a short jump to metal4 beside each such gate, and
+  a kit diode on each of the six ports that meet only gates (ref, the gain
+  bits, bias_en, cm_en).
+- **Channels whose bottom list was ignored.** The track order of a channel
+  put vss second instead of at the bottom, so no rail stood between the
+  switching and the signal tracks. Fix in the channel procedure. An
+  intermediate order also put bias_en_b beside tian (1.33 fF), cured by
+  vss on top of that channel.
+- **Jump pads too wide.** 0.6 um metal3 pads broke the 0.3 um spacing on
+  output-stage fingers 0.79 um apart. Fix: 0.42 x 0.6 um pads.
 - **Magic's own commands shadowed.** Script procedures named `snap` and
   `string` hid Magic's `snap`, which the kit's generators call, and Tcl's
   `string`. Fix: both renamed.
 
 ## Benches and measurements
 
+- **Loops bench with no figure at the crossings at -40 C.** The boost loop
+  was opened in a copy of the transconductor, whose pins sat on 100 nF; its
+  operating point fell back to a transient one, which leaves those pins
+  near 0 V. Fix: the transconductor's follower drains and level-shift gates
+  became separate ports, joined in the macro, and the bench opens both
+  boost loops on the block itself. Some codes still fell back at -40 C,
+  each under a different solver setting with no pattern (a 1e14 Ohm shunt
+  cured two crossings and broke ss_n40C_1v62 at code 7). Fix: at each code
+  the bench tries six settings of gmin and shunt in turn, refuses an
+  operating point whose pins are more than 20 mV from vcm_in or whose
+  output common mode is 20 mV from vcm, and stops if none passes.
+- **Schematic loads on an extracted block.** Once the bias block was
+  simulated from its extraction, the OTA bench's schematic loads of the
+  bias block landed on the extraction's nets and its operating point fell
+  back to a transient one with false figures. Fix: no schematic loads
+  beside an extracted block, and tests/loads_paths.py now fails a deck
+  that places them.
+- **Stand-in ladder that gave more than its input.** The divider stand-in
+  drew its error share from the dump, so the ladder-double case put more
+  current into the TIA than came in, and with the front end's capacitance
+  on the core's inputs the common mode ran away. Fix: the error share
+  comes from vss.
 - **Averages over part of a period.** `meas avg` snaps its window to the
   next time point, so averages of the chopped output covered a fraction of
   a period more or less than one, and gain read wrong by up to 0.3 dB.
