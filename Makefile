@@ -34,9 +34,9 @@ $(BUILD)/sequencer/crila_sequencer_cosim.so: $(SEQUENCER_RTL)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := $(patsubst scripts/draw_%.tcl,crila_%,$(wildcard scripts/draw_*.tcl))
 
-layout: $(DRAWN:%=$(BUILD)/layout/%.antenna)
-
-.PRECIOUS: $(BUILD)/layout/%.gds
+# The layouts are named as targets, so make keeps them as results rather
+# than deleting them as intermediates of the antenna stamps.
+layout: $(DRAWN:%=$(BUILD)/layout/%.gds) $(DRAWN:%=$(BUILD)/layout/%.antenna)
 
 $(BUILD)/layout/crila_%.gds: scripts/draw_%.tcl
 	rm -f $@ && mkdir -p $(BUILD)/layout

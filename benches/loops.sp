@@ -118,6 +118,10 @@ set num_threads=1
 save drvp drvn i(vinjp) i(vinjn) drainp drainn i(vprobep) i(vproben)
 + op_pinp op_pinn op_cm
 set supply = "$&supply_level"
+
+* These two are made before the first analysis, in the constants plot, so
+* every ac plot after it sees and updates them; made later, each would stay
+* in the plot that was current then.
 let op_error = 0
 let op_worst = 0
 
@@ -244,7 +248,7 @@ foreach code 0 1 2 3 4 5 6 7
 
       if op_worst < 0.02
         set solved = 1
-        echo "solver_trial_code$code = $trial"
+        echo "solver setting $trial at code $code"
       end
     end
   end

@@ -141,7 +141,7 @@ After the supplies first come up, pd must stay high for at least 2 s. In
 power-down a switch in each input half ties the pin to vcm_in, and the
 keeper charges the two 100 nF coupling capacitors to within 26 mV of VDD/2
 in that time at the slow corner and 13 mV at the fast corner (wakeup bench,
-fifth start, clean-clone run with the extracted core).
+fifth start, run S, extracted).
 
 `.ci/run` installs what it uses and calls `make check`.
 

@@ -146,7 +146,7 @@ within 0.07 dB.
 ![Gain against code](gain_vs_code.png)
 
 Figure 1 shows the gain at each code and corner with its error below (run
-S, extracted core). Figure 2 shows the demodulated output at code 7 against
+S, extracted). Figure 2 shows the demodulated output at code 7 against
 the sensor's resistance, with the ideal divider and gain as the line (run
 R, core extracted, bias block and transconductor from their schematics before they were drawn, typical corner). The points sit up to 0.6 % under the
 line at high Rs, because the 1 MOhm bias resistor at each pin loads the
@@ -181,9 +181,9 @@ empty. In that time they reach within 26 mV of VDD/2 at the slow corner and
 13 mV at the fast corner (wakeup bench, first power-up start, run S).
 
 Figure 3 shows the first start of the wakeup bench at the slow corner (run
-S, extracted core). The output common mode swings while the bias starts
+S, extracted). The output common mode swings while the bias starts
 and the loop is released at cm_en, is back within 10 mV of VDD/2 about
-13 us after pd falls, and is within 4 mV when ready rises.
+13 us after pd falls, and is within 5 mV when ready rises.
 
 ![Wake-up](wakeup.png)
 
@@ -321,31 +321,35 @@ chain's quadrature lag, the transresistance per code with the mixer's
 efficiency, the output offset, one TIA pole, the supply current in each
 state and the wake-up through the sequencer's own RTL. The model bench
 (`benches/model.sh`) takes every parameter from block runs at the same
-corner: the extracted core driven by a known current at every code, and
-the bias block and transconductor driven through 10 kOhm and 100 nF. It
+corner: the extracted core driven by a known current at every code and
+biased by the bias block, asleep and awake, and the extracted bias block
+and transconductor driven through 10 kOhm and 100 nF. It
 then runs the whole macro on the sensor bench at code 7 and the model on
 the same stimulus in Icarus.
 
 The table below gives the parameters and the model's rows at the three
 corners (run S). Agreement is on the demodulated output at code 7, model
-against transistors with the extracted core. The interferer and Rs rows
+against the extracted transistors. The interferer and Rs rows
 are the model's alone. The Rs row recovers Rs through the lock-in relation
 with the nominal gain of 87.5, correcting the nominal 1 MOhm pin loading.
 
 | Quantity | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Agreement at code 7 | at most 2 % | 0.057 % | 0.105 % | 0.211 % |
-| Interferer (50 uVpp at 1 kHz beside 6.4 mVpp at 2 kHz), stretch | at most 3 % | 0.19 % | 0.66 % | 0.16 % |
-| Rs 15.557 kOhm recovered, stretch | at most 2 % | 0.28 % | 0.79 % | 0.18 % |
-| Demodulated output, transistors / model | - | 97.33 / 97.28 mV | 96.59 / 96.49 mV | 97.00 / 97.21 mV |
-| Transconductance | - | 502 uS | 454 uS | 559 uS |
-| Rb at each pin | - | 1.03 MOhm | 1.10 MOhm | 0.95 MOhm |
+| Agreement at code 7 | at most 2 % | 0.120 % | 0.095 % | 0.083 % |
+| Interferer (50 uVpp at 1 kHz beside 6.4 mVpp at 2 kHz), stretch | at most 3 % | 0.11 % | 0.67 % | 0.35 % |
+| Rs 15.557 kOhm recovered, stretch | at most 2 % | 0.19 % | 0.79 % | 0.45 % |
+| Demodulated output, transistors / model | - | 97.33 / 97.21 mV | 96.58 / 96.49 mV | 97.32 / 97.40 mV |
+| Transconductance | - | 502 uS | 454 uS | 560 uS |
+| Rb at each pin | - | 1.04 MOhm | 1.12 MOhm | 0.96 MOhm |
 | Transresistance, code 1 / code 7 | - | 25.0 / 174.9 kOhm | 27.4 / 192.3 kOhm | 22.4 / 156.9 kOhm |
-| Quadrature lag of the chain | - | 108 ns | 157 ns | 75 ns |
-| TIA time constant | - | 0.38 us | 0.40 us | 0.39 us |
-| Supply current, awake | - | 199 uA | 166 uA | 243 uA |
+| Quadrature lag of the chain | - | 118 ns | 155 ns | 89 ns |
+| TIA time constant | - | 0.37 us | 0.49 us | 0.30 us |
+| Supply current, awake | - | 204 uA | 139 uA | 296 uA |
+| Supply current, power-down | - | 0.032 uA | 0.004 uA | 0.95 uA |
 
-The model leaves out the precharge switch at the pins, the output common
+The model's power-down current at ff (0.95 uA, from its block runs) is
+higher than the powerdown bench's 0.77 uA on the whole macro, and no row
+compares the two yet (signoff/pending, model_tests). The model leaves out the precharge switch at the pins, the output common
 mode before cm_en, and any dependence of the offset and the mixer's
 efficiency on the code (the code 7 figures are used at every code). The
 planted fault of the macro's wiring (the transconductor's outputs crossed
