@@ -11,7 +11,9 @@ CRILA boost: gm-boost loop margin of the drawn transconductor
 * into the driver side, both at zero DC. The return ratio is
 *     T = -1 / (1 - 1 / (2 (i1 v2 - v1 i2) + v1 + i2))
 * with run 1 the voltage run and run 2 the current run, and the other
-* side's loop stays closed.
+* side's loop stays closed. Both loops are read with the Q pair disabled
+* and enabled, whose copies load the boost loop's second pole in either
+* state, and the figure is the worse of the four.
 
 .include blocks/crila_bias.sp
 .include loads/crila_bias.sp
@@ -22,9 +24,10 @@ CRILA boost: gm-boost loop margin of the drawn transconductor
 
 vsupply vdda    0 {vdd}
 ven     bias_en 0 {vdd}
+venq    bias_en_q 0 0
 vload   vreturn 0 {vdd/2}
 
-xbias   vdda 0 bias_en vcm vcm_in ibn_gm ibn_ota crila_bias
+xbias   vdda 0 bias_en vcm vcm_in ibn_gm ibn_ota 0 vdda crila_bias
 xotadia ibn_ota ibn_ota vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=20
 + ad=1.74 as=1.74 pd=12.58 ps=12.58                  $ the OTA's input diodes
 xotadib ibn_ota ibn_ota vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=20
@@ -47,7 +50,7 @@ ccplp    sourcep inp     100n
 ccpln    sourcen inn     100n
 
 xdut vdda 0 inp inn vcm_in ibn_gm bias_en outp_i outn_i drainp sensep drainn sensen
-+ crila_transconductor
++ bias_en_q outqp_i outqn_i crila_transconductor
 
 vprobep drainp sensep dc 0 ac 0
 iprobep 0      drainp dc 0 ac 0
@@ -57,59 +60,83 @@ iproben 0      drainn dc 0 ac 0
 * ladder stand-in
 xloadp outp_i vreturn 0 sky130_fd_pr__res_high_po w=1.41 l=69.8
 xloadn outn_i vreturn 0 sky130_fd_pr__res_high_po w=1.41 l=69.8
-cw_outp_i outp_i 0 30f
-cw_outn_i outn_i 0 30f
+xloadqp outqp_i vreturn 0 sky130_fd_pr__res_high_po w=1.41 l=69.8
+xloadqn outqn_i vreturn 0 sky130_fd_pr__res_high_po w=1.41 l=69.8
+cw_outp_i  outp_i  0 30f
+cw_outn_i  outn_i  0 30f
+cw_outqp_i outqp_i 0 30f
+cw_outqn_i outqn_i 0 30f
 
 .control
 set num_threads=1
-save drainp drainn i(vprobep) i(vproben)
+save drainp drainn i(vprobep) i(vproben) vdda
 op
+let vdd_level = v(vdda)
+set vdd_level = "$&vdd_level"
 
 * ---------------------------------------------------------------------------
-* Voltage then current injection on each side
+* Voltage then current injection on each side, in each Q state
 * ---------------------------------------------------------------------------
 * The lowest frequency's phase is placed in [-270, 90) deg and the margin
 * wrapped into (-180, 180]. A side whose loop gain never crosses unity
-* gives no margin, and then no figure is printed.
+* gives no margin, and then neither its mode's nor the overall figure is
+* printed.
 
 set worst = 1000
 set missing = 0
-foreach side p n
-  alter vprobe$side acmag = 1
-  ac dec 20 10 10g
-  let bv1 = v(drain$side)
-  let bi1 = i(vprobe$side)
-  set run_voltage = $curplot
-  alter vprobe$side acmag = 0
-  alter iprobe$side acmag = 1
-  ac dec 20 10 10g
-  let bv2 = v(drain$side)
-  let bi2 = i(vprobe$side)
-  alter iprobe$side acmag = 0
-  let bv1 = {$run_voltage}.bv1
-  let bi1 = {$run_voltage}.bi1
-  let loop = -1 / (1 - 1 / (2 * (bi1 * bv2 - bv1 * bi2) + bv1 + bi2))
-  let loop_db = db(loop)
-  let loop_phase = 180 / pi * cph(loop)
-  let loop_phase = loop_phase - 360 * floor((loop_phase[0] + 270) / 360)
-  let dc_db = loop_db[0]
-  let unity = -1
-  meas ac unity when loop_db=0 cross=last
-  if unity lt 0
-    echo "unity_missing_$side = 1"
-    set missing = 1
-  else
-    meas ac phase_at_unity find loop_phase at=$&unity
-    let margin = 180 + phase_at_unity
-    let margin = margin - 360 * ceil((margin - 180) / 360)
-    let unity_mhz = unity / 1e6
-    echo "phase_margin_{$side}_deg = $&margin"
-    echo "unity_{$side}_mhz = $&unity_mhz"
-    echo "dc_loop_gain_{$side}_db = $&dc_db"
-    let previous = $worst
-    if margin lt previous
-      set worst = "$&margin"
+set q_level = 0
+foreach mode q_off q_on
+  alter venq dc = $q_level
+  set q_level = $vdd_level
+  set mode_worst = 1000
+  set mode_missing = 0
+  foreach side p n
+    alter vprobe$side acmag = 1
+    ac dec 20 10 10g
+    let bv1 = v(drain$side)
+    let bi1 = i(vprobe$side)
+    set run_voltage = $curplot
+    alter vprobe$side acmag = 0
+    alter iprobe$side acmag = 1
+    ac dec 20 10 10g
+    let bv2 = v(drain$side)
+    let bi2 = i(vprobe$side)
+    alter iprobe$side acmag = 0
+    let bv1 = {$run_voltage}.bv1
+    let bi1 = {$run_voltage}.bi1
+    let loop = -1 / (1 - 1 / (2 * (bi1 * bv2 - bv1 * bi2) + bv1 + bi2))
+    let loop_db = db(loop)
+    let loop_phase = 180 / pi * cph(loop)
+    let loop_phase = loop_phase - 360 * floor((loop_phase[0] + 270) / 360)
+    let dc_db = loop_db[0]
+    let unity = -1
+    meas ac unity when loop_db=0 cross=last
+    if unity lt 0
+      echo "unity_missing_{$mode}_$side = 1"
+      set mode_missing = 1
+    else
+      meas ac phase_at_unity find loop_phase at=$&unity
+      let margin = 180 + phase_at_unity
+      let margin = margin - 360 * ceil((margin - 180) / 360)
+      let unity_mhz = unity / 1e6
+      echo "phase_margin_{$mode}_{$side}_deg = $&margin"
+      echo "unity_{$mode}_{$side}_mhz = $&unity_mhz"
+      echo "dc_loop_gain_{$mode}_{$side}_db = $&dc_db"
+      let previous = $mode_worst
+      if margin lt previous
+        set mode_worst = "$&margin"
+      end
     end
+  end
+  if $mode_missing = 0
+    echo "phase_margin_{$mode}_deg = $mode_worst"
+    let previous = $worst
+    let candidate = $mode_worst
+    if candidate lt previous
+      set worst = "$mode_worst"
+    end
+  else
+    set missing = 1
   end
 end
 if $missing = 0

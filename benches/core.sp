@@ -40,9 +40,9 @@ rbit2 code gain2 10k
 * Front end
 * ---------------------------------------------------------------------------
 
-xbias vdda 0 bias_en vcm vcm_in ibn_gm ibn_ota crila_bias
+xbias vdda 0 bias_en vcm vcm_in ibn_gm ibn_ota 0 vdda crila_bias
 xgm   vdda 0 inp inn vcm_in ibn_gm bias_en inp_i inn_i drainp drainp
-+ drainn drainn crila_transconductor
++ drainn drainn 0 vcm_in vcm_in crila_transconductor
 
 * pins on their 1 MOhm bias, coupled to a quiet source
 vquiet quiet 0 {vdd/2}
@@ -65,7 +65,8 @@ xgm_loads 0 xgm.xplus.gate xgm.xplus.mid xgm.xplus.vcas xgm.xplus.lift
 + xgm.source_p drainp xgm.xminus.gate xgm.xminus.mid xgm.xminus.vcas
 + xgm.xminus.lift xgm.xminus.shift xgm.xminus.cascode xgm.xminus.hold
 + xgm.xminus.hold_cut xgm.source_n drainn xgm.vbn xgm.en_b xgm.vcp
-+ crila_transconductor_loads
++ xgm.xplus.cascode_q xgm.xplus.hold_q xgm.xplus.hold_cut_q xgm.xminus.cascode_q
++ xgm.xminus.hold_q xgm.xminus.hold_cut_q xgm.vcm_q xgm.en_q_b crila_transconductor_loads
 
 * wire loads of the macro
 cw_bias_en bias_en 0 50f

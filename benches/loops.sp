@@ -14,7 +14,10 @@ CRILA loops: TIA differential and common-mode loops, transconductor boost loop
 * the transconductor is opened the same way between its follower drain and
 * the level-shift gate that senses it (drainp and sensep, drainn and
 * sensen), which are separate ports of the block. The reference is held high.
-* The core is the extraction of its layout.
+* The core is the extraction of its layout. A second core loads the Q output
+* pair as in the macro. Code 1 runs with the Q pair and the Q core enabled,
+* so the boost loops are opened at code 0 with dual low and again at code 1
+* with dual high.
 
 * ---------------------------------------------------------------------------
 * Supplies, bias and controls
@@ -23,6 +26,7 @@ CRILA loops: TIA differential and common-mode loops, transconductor boost loop
 vsupply  vdda    0 {vdd}
 ven      bias_en 0 {vdd}
 vcmen    cm_en   0 {vdd}
+vqen     bias_en_q 0 0
 vphase   ref     0 {vdd}
 vg2      g2      0 0
 vg1      g1      0 0
@@ -31,7 +35,7 @@ rg2      g2      gain2 10k
 rg1      g1      gain1 10k
 rg0      g0      gain0 10k
 
-xbias    vdda 0 bias_en vcm vcm_in ibn_gm ibn_ota crila_bias
+xbias    vdda 0 bias_en vcm vcm_in ibn_gm ibn_ota bias_en_q ibn_ota_q crila_bias
 cw_vcm    vcm    0 30f
 cw_vcm_in vcm_in 0 50f
 
@@ -42,11 +46,13 @@ cw_vcm_in vcm_in 0 50f
 * table and biased by the block's own 1 MOhm strings.
 
 xgm      vdda 0 inp inn vcm_in ibn_gm bias_en inp_i inn_i drainp sensep drainn sensen
-+ crila_transconductor
++ bias_en_q inqp_i inqn_i crila_transconductor
 ccplp    inp 0 100n
 ccpln    inn 0 100n
 cw_inp_i inp_i 0 30f
 cw_inn_i inn_i 0 30f
+cw_inqp_i inqp_i 0 30f
+cw_inqn_i inqn_i 0 30f
 
 * boost-loop probes, driver side first
 vprobep  drainp sensep dc 0 ac 0
@@ -61,6 +67,10 @@ iproben  0      drainn dc 0 ac 0
 xcore    vdda 0 ref inp_i inn_i drvp drvn outp outn gain2 gain1 gain0
 + vcm vcm_in ibn_ota bias_en cm_en crila_core
 
+* quadrature core, code 0, its loops closed
+xcoreq   vdda 0 ref inqp_i inqn_i outqp outqn outqp outqn 0 0 0
++ vcm vcm_in ibn_ota_q bias_en_q bias_en_q crila_core
+
 * probes, driver side first
 vinjp    drvp outp dc 0 ac 0
 vinjn    drvn outn dc 0 ac 0
@@ -74,6 +84,12 @@ rfiltp   outp filtp 160k
 rfiltn   outn filtn 160k
 cfiltp   filtp 0 100n
 cfiltn   filtn 0 100n
+cpadqp   outqp 0 10p
+cpadqn   outqn 0 10p
+rfiltqp  outqp filtqp 160k
+rfiltqn  outqn filtqn 160k
+cfiltqp  filtqp 0 100n
+cfiltqn  filtqn 0 100n
 
 * Starting guesses for the operating point of each code: at ss, code 6, the
 * solver otherwise fails every homotopy from the previous code's solution
@@ -153,6 +169,11 @@ foreach code 0 1 2 3 4 5 6 7
   alter vg1 dc = $&level
   let level = bit0 * $supply
   alter vg0 dc = $&level
+  if $code = 1
+    alter vqen dc = $supply
+  else
+    alter vqen dc = 0
+  end
 
   * ac runs, repeated under the next setting while any operating point is off
   set solved = 0
@@ -166,8 +187,8 @@ foreach code 0 1 2 3 4 5 6 7
       end
       let op_worst = 0
 
-      * boost loops, voltage and current runs of each side, at code 0
-      if $code = 0
+      * boost loops, voltage and current runs of each side, at codes 0 and 1
+      if $code < 2
         alter vprobep ac = 1
         ac dec 20 10 10g
         set run_boost_p_v = $curplot
@@ -258,15 +279,21 @@ foreach code 0 1 2 3 4 5 6 7
     quit 1
   end
 
-  * boost margins of each side
-  if $code = 0
+  * boost margins of each side, named with _dual at code 1
+  if $code < 2
     foreach index 1 2
       if $index = 1
         set side = p
+        if $code = 1
+          set side = p_dual
+        end
         set run_v = $run_boost_p_v
         set run_i = $run_boost_p_i
       else
         set side = n
+        if $code = 1
+          set side = n_dual
+        end
         set run_v = $run_boost_n_v
         set run_i = $run_boost_n_i
       end

@@ -3,7 +3,8 @@
 * ---------------------------------------------------------------------------
 * Every macro bench includes this after setting t_wake, the time pd falls.
 * The clock runs for a fixed count of cycles, ready comes after about 15 of
-* them, and the clock then stays low.
+* them, and the clock then stays low. The bench itself drives ref, refq,
+* dual and the gain pins.
 
 .include blocks/crila.sp
 .include blocks/crila_sequencer.sp
@@ -34,7 +35,14 @@ cfiltp  filtp    0 100n
 cpadn   outn     0 10p
 rfiltn  outn     filtn 160k
 cfiltn  filtn    0 100n
+cpadqp  outqp    0 10p
+rfiltqp outqp    filtqp 160k
+cfiltqp filtqp   0 100n
+cpadqn  outqn    0 10p
+rfiltqn outqn    filtqn 160k
+cfiltqn filtqn   0 100n
 cready  ready    0 20f
 
 * macro
-xdut vdda vddd 0 inp inn ref gain2 gain1 gain0 pd clk outp outn ready crila
+xdut vdda vddd 0 inp inn ref gain2 gain1 gain0 pd clk outp outn ready
++ refq dual outqp outqn crila

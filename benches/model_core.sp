@@ -40,7 +40,7 @@ vcmen   cm_en   0 pwl(0 0 {t_cm} 0 {t_cm + 20n} {vdd})
 
 * bias block, its transconductor output into the transconductor's own
 * input diode (two 20/10 LVT units)
-xbias   vdd_bias 0 bias_en vcm vcm_in ibn_gm ibn_ota crila_bias
+xbias   vdd_bias 0 bias_en vcm vcm_in ibn_gm ibn_ota 0 vdd_bias crila_bias
 xgmda   ibn_gm ibn_gm vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=20 l=10
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 xgmdb   ibn_gm ibn_gm vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=20 l=10

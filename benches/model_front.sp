@@ -53,9 +53,9 @@ vpinn    coupledn inn 0
 * Blocks
 * ---------------------------------------------------------------------------
 
-xbias vdda 0 bias_en vcm vcm_in ibn_gm ibn_ota crila_bias
+xbias vdda 0 bias_en vcm vcm_in ibn_gm ibn_ota 0 vdda crila_bias
 xgm   vdda 0 inp inn vcm_in ibn_gm bias_en outp_i outn_i drainp drainp drainn drainn
-+ crila_transconductor
++ 0 vcm_in vcm_in crila_transconductor
 
 * core stand-ins: outputs and the OTA's bias diode held at their levels
 vholdp   outp_i  0 pwl(0 {level_p} {t_hold} {level_p} {t_hold + 1u} {level_p + hold_step}

@@ -35,7 +35,7 @@ iref       ibn_gm  0      {ibn}
 ven_gm     bias_en 0      {vdd}
 
 xgm vdd_gm 0 inp inn vmid ibn_gm bias_en outp_i outn_i drainp drainp drainn drainn
-+ crila_transconductor
++ 0 vmid vmid crila_transconductor
 
 vsensep outp_i loadp 0
 vsensen outn_i loadn 0

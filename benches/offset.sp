@@ -32,6 +32,12 @@ rbit0 code gain0 10k
 rbit1 code gain1 10k
 rbit2 code gain2 10k
 
+* single-channel mode, quadrature reference held low
+vdual dual_source 0 0
+rdual dual_source dual 10k
+vrefq refq_source 0 0
+rrefq refq_source refq 1k
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(ready) v(xdut.cm_en)

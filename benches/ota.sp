@@ -27,7 +27,7 @@ vcmen     release  0 pwl(0 0 7u 0 7.02u {vdd})
 * ---------------------------------------------------------------------------
 
 vsup_open  vdd_open 0 {vdd}
-xbias_open vdd_bias 0 on vcm_open vcm_in_open ibn_gm_open ibn_bias_open crila_bias
+xbias_open vdd_bias 0 on vcm_open vcm_in_open ibn_gm_open ibn_bias_open 0 vdd_bias crila_bias
 xgmb_open  vdd_bias 0 ibn_gm_open on vbn_open en_b_open vcp_open crila_transconductor_bias
 vmeter_open ibn_open ibn_bias_open 0
 xopen vdd_open 0 inp_open inn_open outp_open outn_open outp_open outn_open
@@ -59,7 +59,7 @@ rfbn_open   outn_open vcm_in_open 148k
 * The bias block wakes with the OTA, on bias_en.
 
 vsup_tia   vdd_tia 0 {vdd}
-xbias_tia  vdd_bias 0 wake vcm_tia vcm_in_tia ibn_gm_tia ibn_bias_tia crila_bias
+xbias_tia  vdd_bias 0 wake vcm_tia vcm_in_tia ibn_gm_tia ibn_bias_tia 0 vdd_bias crila_bias
 xgmb_tia   vdd_bias 0 ibn_gm_tia wake vbn_tia en_b_tia vcp_tia crila_transconductor_bias
 vmeter_tia ibn_tia ibn_bias_tia 0
 xtia  vdd_tia 0 inp_tia inn_tia outp_tia outn_tia outp_tia outn_tia
@@ -81,7 +81,7 @@ cfltn_tia  fltn_tia 0 100n
 * each pin sources VDD/2 over 160 kOhm.
 
 vsup_flat  vdd_flat 0 {vdd}
-xbias_flat vdd_bias 0 wake vcm_flat vcm_in_flat ibn_gm_flat ibn_flat crila_bias
+xbias_flat vdd_bias 0 wake vcm_flat vcm_in_flat ibn_gm_flat ibn_flat 0 vdd_bias crila_bias
 xgmb_flat  vdd_bias 0 ibn_gm_flat wake vbn_flat en_b_flat vcp_flat crila_transconductor_bias
 xflat vdd_flat 0 inp_flat inn_flat outp_flat outn_flat outp_flat outn_flat
 + vcm_flat ibn_flat wake release crila_ota
@@ -100,7 +100,7 @@ rfltn_flat outn_flat 0 160k
 * as in the macro.
 
 vsup_off   vdd_off 0 {vdd}
-xbias_off  vdd_bias 0 off vcm_off vcm_in_off ibn_gm_off ibn_off crila_bias
+xbias_off  vdd_bias 0 off vcm_off vcm_in_off ibn_gm_off ibn_off 0 vdd_bias crila_bias
 xgmb_off   vdd_bias 0 ibn_gm_off off vbn_off en_b_off vcp_off crila_transconductor_bias
 xoff  vdd_off 0 inp_off inn_off outp_off outn_off outp_off outn_off
 + vcm_off ibn_off off off crila_ota

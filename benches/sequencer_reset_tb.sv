@@ -9,22 +9,42 @@ module sequencer_reset_tb;
   localparam realtime SETTLE = 20ns;
   localparam int      WAKE_CYCLES = 20;
 
-  logic clk = 1'b0;
-  logic pd  = 1'bx;
+  // dual and every gain bit high, so an unknown dual_en reaches every
+  // Q output
+  logic       clk  = 1'b0;
+  logic       pd   = 1'bx;
+  logic       dual = 1'b1;
+  logic [2:0] gain = 3'b111;
   int   unknowns = 0;
   int   start_unknowns = 0;
-  logic bias_en, cm_en, ready;
+  logic bias_en, cm_en, ready, bias_en_q, cm_en_q;
+  logic [2:0] gainq;
 
   crila_sequencer dut (
-    .clk     (clk),
-    .pd      (pd),
-    .bias_en (bias_en),
-    .cm_en   (cm_en),
-    .ready   (ready)
+    .clk       (clk),
+    .pd        (pd),
+    .dual      (dual),
+    .gain2     (gain[2]),
+    .gain1     (gain[1]),
+    .gain0     (gain[0]),
+    .bias_en   (bias_en),
+    .cm_en     (cm_en),
+    .ready     (ready),
+    .bias_en_q (bias_en_q),
+    .cm_en_q   (cm_en_q),
+    .gainq2    (gainq[2]),
+    .gainq1    (gainq[1]),
+    .gainq0    (gainq[0])
   );
 
   function automatic int count_unknown();
-    return int'($isunknown(bias_en)) + int'($isunknown(cm_en)) + int'($isunknown(ready));
+    logic [7:0] outputs;
+    int found;
+    outputs = {bias_en, cm_en, ready, bias_en_q, cm_en_q, gainq};
+    found = 0;
+    foreach (outputs[bit_index])
+      found += int'($isunknown(outputs[bit_index]));
+    return found;
   endfunction
 
   task automatic count(input string where);
@@ -32,7 +52,8 @@ module sequencer_reset_tb;
     found = count_unknown();
     unknowns += found;
     if (found != 0)
-      $display("UNKNOWN %0t %s: bias_en cm_en ready %b%b%b", $realtime, where, bias_en, cm_en, ready);
+      $display("UNKNOWN %0t %s: bias_en cm_en ready bias_en_q cm_en_q %b%b%b%b%b gainq %b",
+               $realtime, where, bias_en, cm_en, ready, bias_en_q, cm_en_q, gainq);
   endtask
 
   initial begin
@@ -41,9 +62,9 @@ module sequencer_reset_tb;
     // Flops start unknown, with pd unknown too
     #(HALF);
     start_unknowns = count_unknown();
-    $display("unknown outputs before reset: %0d of 3", start_unknowns);
+    $display("unknown outputs before reset: %0d of 8", start_unknowns);
 
-    // Reset without a clock
+    // Reset without a clock, which also opens the dual latch
     pd = 1'b1;
     #(SETTLE);
     count("after pd rose");
@@ -63,7 +84,8 @@ module sequencer_reset_tb;
 
     // Wake-up after pd falls, through cm_en and ready. A flop left out of
     // the clear keeps its unknown start and passes it on here, while the
-    // outputs it feeds looked clean under pd.
+    // outputs it feeds looked clean under pd. The dual latch is closed from
+    // here on.
     pd = 1'b0;
     #(SETTLE);
     count("after pd fell");

@@ -20,8 +20,10 @@ module sequencer_tb;
   // covers the unit delays of the gate-level netlist.
   localparam realtime SETTLE = 20ns;
 
-  logic clk         = 1'b0;
-  logic pd          = 1'b1;
+  logic       clk   = 1'b0;
+  logic       pd    = 1'b1;
+  logic       dual  = 1'b0;
+  logic [2:0] gain  = 3'd0;
   logic clock_run   = 1'b1;
   logic monitor_on  = 1'b0;
   int   edges       = 0;
@@ -29,14 +31,26 @@ module sequencer_tb;
   int   failures    = 0;
   realtime last_rise    = 0;
   realtime last_pd_rise = 0;
-  logic bias_en, cm_en, ready;
+  realtime last_input   = 0;
+  logic dual_held = 1'b0;
+  logic bias_en, cm_en, ready, bias_en_q, cm_en_q;
+  logic [2:0] gainq;
 
   crila_sequencer dut (
-    .clk     (clk),
-    .pd      (pd),
-    .bias_en (bias_en),
-    .cm_en   (cm_en),
-    .ready   (ready)
+    .clk       (clk),
+    .pd        (pd),
+    .dual      (dual),
+    .gain2     (gain[2]),
+    .gain1     (gain[1]),
+    .gain0     (gain[0]),
+    .bias_en   (bias_en),
+    .cm_en     (cm_en),
+    .ready     (ready),
+    .bias_en_q (bias_en_q),
+    .cm_en_q   (cm_en_q),
+    .gainq2    (gainq[2]),
+    .gainq1    (gainq[1]),
+    .gainq0    (gainq[0])
   );
 
   // ---------------------------------------------------------------------------
@@ -58,20 +72,29 @@ module sequencer_tb;
 
   always @(posedge pd) last_pd_rise = $realtime;
   always @(negedge pd) edges = 0;
+  always @(dual, gain) last_input = $realtime;
+
+  // The expected dual_en: dual while pd is high, held once pd falls
+  always @(pd, dual) if (pd === 1'b1) dual_held = dual;
 
   // ---------------------------------------------------------------------------
   // Checks
   // ---------------------------------------------------------------------------
   task automatic check(input string where);
     logic want_bias, want_cm, want_ready;
-    want_bias  = !pd && edges >= BIAS_EDGES;
-    want_cm    = !pd && edges >= CM_EDGES;
-    want_ready = !pd && edges >= READY_EDGES;
+    logic [4:0] want_enables;
+    logic [2:0] want_gainq;
+    want_bias    = !pd && edges >= BIAS_EDGES;
+    want_cm      = !pd && edges >= CM_EDGES;
+    want_ready   = !pd && edges >= READY_EDGES;
+    want_enables = {want_bias, want_cm, want_ready, want_bias && dual_held, want_cm && dual_held};
+    want_gainq   = dual_held ? gain : 3'd0;
     checks++;
-    if (bias_en !== want_bias || cm_en !== want_cm || ready !== want_ready) begin
+    if ({bias_en, cm_en, ready, bias_en_q, cm_en_q} !== want_enables || gainq !== want_gainq) begin
       failures++;
-      $display("FAIL %0t %s: pd %b, %0d edges: bias_en cm_en ready %b%b%b, expected %b%b%b",
-               $realtime, where, pd, edges, bias_en, cm_en, ready, want_bias, want_cm, want_ready);
+      $display("FAIL %0t %s: pd %b, dual %b (held %b), gain %b, %0d edges: enables %b%b%b%b%b gainq %b, expected %b gainq %b",
+               $realtime, where, pd, dual, dual_held, gain, edges,
+               bias_en, cm_en, ready, bias_en_q, cm_en_q, gainq, want_enables, want_gainq);
     end
   endtask
 
@@ -85,12 +108,31 @@ module sequencer_tb;
     check(pd ? "after pd rose" : "after pd fell");
   end
 
-  // Outputs move only just after a rising clock edge or a rising pd.
-  always @(bias_en, cm_en, ready) if (monitor_on) begin
+  always @(dual) if (monitor_on) begin
+    #(SETTLE);
+    check("after dual moved");
+  end
+
+  always @(gain) if (monitor_on) begin
+    #(SETTLE);
+    check("after gain moved");
+  end
+
+  // Enables move only just after a rising clock edge or a rising pd, and the
+  // Q gain bits only just after a rising pd or a move of dual or gain.
+  always @(bias_en, cm_en, ready, bias_en_q, cm_en_q) if (monitor_on) begin
     if ($realtime - last_rise > SETTLE && $realtime - last_pd_rise > SETTLE) begin
       failures++;
-      $display("FAIL %0t: outputs moved to %b%b%b without a rising clk or pd",
-               $realtime, bias_en, cm_en, ready);
+      $display("FAIL %0t: enables moved to %b%b%b%b%b without a rising clk or pd",
+               $realtime, bias_en, cm_en, ready, bias_en_q, cm_en_q);
+    end
+  end
+
+  always @(gainq) if (monitor_on) begin
+    if ($realtime - last_input > SETTLE && $realtime - last_pd_rise > SETTLE) begin
+      failures++;
+      $display("FAIL %0t: gainq moved to %b without a rising pd or a move of dual or gain",
+               $realtime, gainq);
     end
   end
 
@@ -129,14 +171,10 @@ module sequencer_tb;
   endtask
 
   // ---------------------------------------------------------------------------
-  // Sequence
+  // Sequences
   // ---------------------------------------------------------------------------
-  initial begin
-    $timeformat(-9, 0, " ns", 0);
-    to_middle_low();
-    monitor_on = 1'b1;
-    check("pd high at start");
-    rises(3);
+  // Wake-up timing, run once in each state of dual
+  task automatic wake_up_timing();
 
     // Order and spacing
     wake();
@@ -201,6 +239,104 @@ module sequencer_tb;
       to_middle_low();
       rises(LAST_EDGE - state);
       power_down(2);
+    end
+  endtask
+
+  // Every gain code, a quarter period apart
+  task automatic walk_gain();
+    for (int code = 0; code < 8; code++) begin
+      gain = code[2:0];
+      #(QUARTER);
+    end
+  endtask
+
+  initial begin
+    $timeformat(-9, 0, " ns", 0);
+    to_middle_low();
+    monitor_on = 1'b1;
+    check("pd high at start");
+    rises(3);
+
+    // Single channel, then both
+    gain = 3'b101;
+    wake_up_timing();
+    dual = 1'b1;
+    rises(1);
+    gain = 3'b011;
+    wake_up_timing();
+
+    // A move of dual while awake, in every state, waits for the next
+    // power-down
+    for (int mode = 0; mode < 2; mode++) begin
+      for (int state = 0; state <= LAST_EDGE; state++) begin
+        dual = mode[0];
+        rises(1);
+        wake();
+        rises(state);
+        dual = !mode[0];
+        #(QUARTER / 4);
+        dual = mode[0];
+        #(QUARTER / 4);
+        dual = !mode[0];
+        to_middle_low();
+        rises(LAST_EDGE - state);
+        power_down(2);
+      end
+    end
+
+    // A short pd pulse takes a dual that moved while awake
+    for (int mode = 0; mode < 2; mode++) begin
+      dual = mode[0];
+      rises(1);
+      wake();
+      rises(LAST_EDGE);
+      dual = !mode[0];
+      rises(1);
+      pd = 1'b1;
+      #(QUARTER / 2);
+      pd = 1'b0;
+      rises(LAST_EDGE);
+      power_down(2);
+    end
+
+    // dual followed in power-down with the clock stopped, then a wake-up
+    // that starts with the clock still stopped
+    for (int mode = 0; mode < 2; mode++) begin
+      dual = !mode[0];
+      rises(1);
+      clock_run = 1'b0;
+      hold_stopped();
+      dual = mode[0];
+      hold_stopped();
+      dual = !mode[0];
+      hold_stopped();
+      dual = mode[0];
+      hold_stopped();
+      wake();
+      hold_stopped();
+      dual = !mode[0];
+      hold_stopped();
+      clock_run = 1'b1;
+      to_middle_low();
+      rises(LAST_EDGE);
+      power_down(2);
+    end
+
+    // Gain bits gated by dual_en, in power-down and awake
+    for (int mode = 0; mode < 2; mode++) begin
+      dual = mode[0];
+      rises(1);
+      walk_gain();
+      to_middle_low();
+      wake();
+      rises(LAST_EDGE);
+      walk_gain();
+      dual = !mode[0];
+      walk_gain();
+      to_middle_low();
+      power_down(2);
+      walk_gain();
+      to_middle_low();
     end
 
     $display("checks = %0d", checks);

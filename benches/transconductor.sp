@@ -7,8 +7,10 @@ CRILA transconductor: gm, phase, residual, headroom, boost loop, power
 * them in the macro, with the gm steps and the 1 kHz drive in series. Each
 * output goes into a 16 kOhm res_high_po to a VDD/2 source, the ladder's
 * input resistance into the TIA's virtual ground, which the OTA holds at vcm.
-* Each boost loop is opened on the block itself through its split drain and
-* sense ports. Both blocks are simulated from their extractions, which bring
+* The Q outputs go into ladder stand-ins of their own. Figures are taken
+* with the Q pair enabled, the worse case for headroom, and the I transfer
+* is read again with it disabled. Each boost loop is opened on the block
+* itself through its split drain and sense ports. Both blocks are simulated from their extractions, which bring
 * their own wiring, so no wire loads are placed here.
 
 .include blocks/crila_bias.sp
@@ -23,12 +25,13 @@ vsupply vdda    0 {vdd}
 vbiasdd vdd_bias 0 {vdd}
 vload   vreturn 0 {vdd/2}
 ven     bias_en 0 dc {vdd} pwl(0 0 1u 0 1.02u {vdd})
+venq    bias_en_q 0 dc {vdd} pwl(0 0 21u 0 21.02u {vdd})
 
 * ---------------------------------------------------------------------------
 * Bias block and its other loads
 * ---------------------------------------------------------------------------
 
-xbias   vdd_bias 0 bias_en vcm vcm_in ibn_gm ibn_ota crila_bias
+xbias   vdd_bias 0 bias_en vcm vcm_in ibn_gm ibn_ota 0 vdd_bias crila_bias
 xotadia ibn_ota ibn_ota vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=6 l=20
 + ad=1.74 as=1.74 pd=12.58 ps=12.58                  $ the OTA's input diodes
 xotadib ibn_ota ibn_ota vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=6 l=20
@@ -46,7 +49,7 @@ vinp  inp   pins dc 0 ac 0.5
 vinn  inn   pins dc 0 ac 0.5 180
 
 xdut vdda 0 inp inn vcm_in ibn_gm bias_en outp_i outn_i drainp sensep drainn sensen
-+ crila_transconductor
++ bias_en_q outqp_i outqn_i crila_transconductor
 
 * Tian probes, driver side first, silent outside the loop runs
 vprobep drainp sensep dc 0 ac 0
@@ -61,6 +64,12 @@ xloadp  loadp vreturn 0 sky130_fd_pr__res_high_po w=1.41 l=69.8
 xloadn  loadn vreturn 0 sky130_fd_pr__res_high_po w=1.41 l=69.8
 cw_outp_i outp_i 0 30f
 cw_outn_i outn_i 0 30f
+vsenseqp outqp_i loadqp 0
+vsenseqn outqn_i loadqn 0
+xloadqp  loadqp vreturn 0 sky130_fd_pr__res_high_po w=1.41 l=69.8
+xloadqn  loadqn vreturn 0 sky130_fd_pr__res_high_po w=1.41 l=69.8
+cw_outqp_i outqp_i 0 30f
+cw_outqn_i outqn_i 0 30f
 
 * ---------------------------------------------------------------------------
 * Replicas of the measured devices
@@ -93,6 +102,11 @@ ecopy_cascode_p copy_cascode_p 0 xdut.xplus_cascode   0 1
 ecopy_vcp       copy_vcp       0 xdut.vcp             0 1
 ecopy_hold_cut  copy_hold_cut  0 xdut.xplus_hold_cut  0 1
 ecopy_hold      copy_hold      0 xdut.xplus_hold      0 1
+ecopy_outqp_i     copy_outqp_i     0 outqp_i               0 1
+ecopy_vcm_q       copy_vcm_q       0 xdut.vcm_q            0 1
+ecopy_cascode_q_p copy_cascode_q_p 0 xdut.xplus_cascode_q  0 1
+ecopy_hold_cut_q  copy_hold_cut_q  0 xdut.xplus_hold_cut_q 0 1
+ecopy_hold_q      copy_hold_q      0 xdut.xplus_hold_q     0 1
 
 * PMOS source into the follower drain (xmpa)
 xcopy_pmos_p copy_drainp copy_ibn_gm copy_vdda copy_vdda sky130_fd_pr__pfet_01v8_lvt
@@ -120,6 +134,14 @@ xcopy_high copy_outp_i copy_vcp copy_hold_cut copy_vdda sky130_fd_pr__pfet_01v8_
 xcopy_source copy_hold copy_ibn_gm copy_vdda copy_vdda sky130_fd_pr__pfet_01v8_lvt
 + w=20.38 l=10 ad=5.9102 as=5.9102 pd=41.34 ps=41.34
 
+* plus Q output: copy cascode (xm5qa), DC source cascode (xm6qa), DC source (xmdcqa)
+xcopy_low_q copy_outqp_i copy_vcm_q copy_cascode_q_p copy_cascode_q_p sky130_fd_pr__nfet_01v8_lvt
++ w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcopy_high_q copy_outqp_i copy_vcp copy_hold_cut_q copy_vdda sky130_fd_pr__pfet_01v8_lvt
++ w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcopy_source_q copy_hold_q copy_ibn_gm copy_vdda copy_vdda sky130_fd_pr__pfet_01v8_lvt
++ w=20.38 l=10 ad=5.9102 as=5.9102 pd=41.34 ps=41.34
+
 * degeneration unit (xrdeg), current read in series
 vcopy_rdeg copy_source_p copy_rdeg 0
 xcopy_rdeg copy_rdeg copy_source_n 0 sky130_fd_pr__res_high_po w=1.41 l=7.47
@@ -129,6 +151,7 @@ set num_threads=1
 save vdda vcm_in vreturn ibn_gm outp_i outn_i drainp drainn
 + xdut.source_p xdut.source_n
 + i(vsupply) i(vsensep) i(vsensen) i(vprobep) i(vproben) i(vcopy_rdeg)
++ i(vsenseqp) i(vsenseqn) copy_outqp_i copy_vcm_q copy_cascode_q_p copy_hold_cut_q copy_hold_q
 + copy_vdda copy_ibn_gm copy_vcm_in copy_inp copy_inn copy_drainp copy_drainn
 + copy_outp_i copy_source_p copy_source_n copy_mid_p copy_mid_n copy_vcas_p
 + copy_vcas_n copy_cascode_p copy_vcp copy_hold_cut copy_hold
@@ -141,6 +164,9 @@ save vdda vcm_in vreturn ibn_gm outp_i outn_i drainp drainn
 + @m.xcopy_low.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xcopy_high.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xcopy_source.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xcopy_low_q.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xcopy_high_q.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xcopy_source_q.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * ---------------------------------------------------------------------------
 * Operating point and headroom
@@ -153,6 +179,8 @@ save vdda vcm_in vreturn ibn_gm outp_i outn_i drainp drainn
 op
 let level = v(vcm_in)
 alter vpins dc = $&level
+let vdd_level = v(vdda)
+set vdd_level = "$&vdd_level"
 op
 let cm_residual_signed_ua = (i(vsensep) + i(vsensen)) / 2 * 1e6
 let cm_residual_ua = abs(cm_residual_signed_ua)
@@ -193,6 +221,8 @@ let mid_level = v(vreturn)
 set mid_level = "$&mid_level"
 let idiff = (i(vsensep) - i(vsensen)) / 2
 set idiff_zero = "$&idiff"
+let iqdiff = (i(vsenseqp) - i(vsenseqn)) / 2
+set iqdiff_zero = "$&iqdiff"
 
 * ---------------------------------------------------------------------------
 * gm at +/- 2.46 mV
@@ -213,6 +243,8 @@ alter vinn dc = $half_neg
 op
 let idiff = (i(vsensep) - i(vsensen)) / 2
 set idiff_pos = "$&idiff"
+let iqdiff = (i(vsenseqp) - i(vsenseqn)) / 2
+set iqdiff_pos = "$&iqdiff"
 let sources = v(xdut.source_p) - v(xdut.source_n)
 set sources_pos = "$&sources"
 let rdeg_current = i(vcopy_rdeg)
@@ -222,6 +254,7 @@ alter vinp dc = $half_neg
 alter vinn dc = $half_pos
 op
 let idiff_neg = (i(vsensep) - i(vsensen)) / 2
+let iqdiff_neg = (i(vsenseqp) - i(vsenseqn)) / 2
 let sources_neg = v(xdut.source_p) - v(xdut.source_n)
 let rdeg_ohm = ($sources_pos - sources_neg) / ($rdeg_current_pos - i(vcopy_rdeg))
 set rdeg = "$&rdeg_ohm"
@@ -232,9 +265,39 @@ if abs(error_neg) > abs(error_pos)
   let gm_error_pct = error_neg
 end
 let gm_error_nominal_pct = 100 * (($idiff_pos - idiff_neg) * 2000 / (2 * $vin) - 1)
+let error_q_pos = 100 * (($iqdiff_pos - $iqdiff_zero) * rdeg_ohm / $vin - 1)
+let error_q_neg = 100 * (($iqdiff_zero - iqdiff_neg) * rdeg_ohm / $vin - 1)
+let gm_error_q_pct = error_q_pos
+if abs(error_q_neg) > abs(error_q_pos)
+  let gm_error_q_pct = error_q_neg
+end
+let q_to_i_pct = 100 * (($iqdiff_pos - iqdiff_neg) / ($idiff_pos - idiff_neg) - 1)
 echo "rdeg_ohm = $&rdeg_ohm"
 echo "gm_error_pct = $&gm_error_pct"
 echo "gm_error_nominal_pct = $&gm_error_nominal_pct"
+echo "gm_error_q_pct = $&gm_error_q_pct"
+echo "q_to_i_pct = $&q_to_i_pct"
+set span_i_on = "$&idiff_neg"
+
+* I pair again with the Q pair disabled, whose outputs must then be idle
+alter venq dc = 0
+op
+let q_off_current = abs(i(vsenseqp))
+if abs(i(vsenseqn)) > q_off_current
+  let q_off_current = abs(i(vsenseqn))
+end
+let q_off_current_na = q_off_current * 1e9
+set q_off_current_na = "$&q_off_current_na"
+let idiff_off_neg = (i(vsensep) - i(vsensen)) / 2
+set idiff_off_neg = "$&idiff_off_neg"
+alter vinp dc = $half_pos
+alter vinn dc = $half_neg
+op
+let idiff_off_pos = (i(vsensep) - i(vsensen)) / 2
+let i_mode_shift_pct = 100 * (($idiff_pos - $span_i_on) / (idiff_off_pos - $idiff_off_neg) - 1)
+echo "i_mode_shift_pct = $&i_mode_shift_pct"
+echo "q_off_current_na = $q_off_current_na"
+alter venq dc = $vdd_level
 alter vinp dc = 0
 alter vinn dc = 0
 
@@ -246,7 +309,10 @@ ac lin 1 1k 1k
 let idiff = (i(vsensep) - i(vsensen)) / 2
 let phase_deg = -180 / pi * ph(idiff)
 let gm_ac_error_pct = 100 * (mag(idiff) * $rdeg - 1)
+let iqdiff = (i(vsenseqp) - i(vsenseqn)) / 2
+let phase_q_deg = -180 / pi * ph(iqdiff)
 echo "phase_deg = $&phase_deg"
+echo "phase_q_deg = $&phase_q_deg"
 echo "gm_ac_error_pct = $&gm_ac_error_pct"
 alter vinp acmag = 0
 alter vinn acmag = 0
@@ -331,8 +397,10 @@ alter vload dc = $out_low
 op
 let rout_low = (v(outp_i) - $voltage_step) / (i(vsensep) - $current_step)
 let low_margin = v(copy_outp_i) - v(copy_cascode_p) - @m.xcopy_low.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let low_margin_q = v(copy_outqp_i) - v(copy_cascode_q_p) - @m.xcopy_low_q.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 set rout_low = "$&rout_low"
 set low_margin = "$&low_margin"
+set low_margin_q = "$&low_margin_q"
 
 alter vload dc = $out_high_step
 op
@@ -346,6 +414,11 @@ let source_margin = v(copy_vdda) - v(copy_hold) - abs(@m.xcopy_source.msky130_fd
 if source_margin < high_margin
   let high_margin = source_margin
 end
+let high_margin_q = v(copy_hold_cut_q) - v(copy_outqp_i) - abs(@m.xcopy_high_q.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let source_margin_q = v(copy_vdda) - v(copy_hold_q) - abs(@m.xcopy_source_q.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+if source_margin_q < high_margin_q
+  let high_margin_q = source_margin_q
+end
 let rout_min_mohm = abs(rout_high) / 1e6
 if abs($rout_low) < abs(rout_high)
   let rout_min_mohm = abs($rout_low) / 1e6
@@ -355,26 +428,35 @@ let out_high_margin_mv = 1000 * high_margin
 echo "rout_min_mohm = $&rout_min_mohm"
 echo "out_low_margin_mv = $&out_low_margin_mv"
 echo "out_high_margin_mv = $&out_high_margin_mv"
+let out_low_margin_q_mv  = 1000 * $low_margin_q
+let out_high_margin_q_mv = 1000 * high_margin_q
+echo "out_low_margin_q_mv = $&out_low_margin_q_mv"
+echo "out_high_margin_q_mv = $&out_high_margin_q_mv"
 alter vload dc = $mid_level
 
 * ---------------------------------------------------------------------------
 * Power-down, wake-up and supply current
 * ---------------------------------------------------------------------------
-* The run starts from the power-down operating point, and bias_en rises at
-* 1 us. Currents are averaged from the transient.
+* The run starts from the power-down operating point with both enables low.
+* bias_en rises at 1 us and bias_en_q at 21 us. Currents are averaged from
+* the transient, and the wake-up is read on the I output before the Q pair
+* is enabled.
 
-tran 10n 21u
+tran 10n 41u
 let supply = -i(vsupply)
 meas tran pd_leak avg supply from = 0.2u to = 0.9u
 meas tran supply_avg avg supply from = 16u to = 21u
+meas tran supply_q_avg avg supply from = 36u to = 41u
+meas tran final_current find i(vsensep) at = 21u
 let pd_leak_na = pd_leak * 1e9
 let supply_ua = supply_avg * 1e6
-let final_current = i(vsensep)[length(i(vsensep)) - 1]
+let supply_q_on_ua = supply_q_avg * 1e6
 let current_error = abs(i(vsensep) - final_current)
-meas tran settled when current_error = 0.1u cross = last
+meas tran settled when current_error = 0.1u cross = last from = 1u to = 21u
 let wake_us = (settled - 1u) * 1e6
 echo "pd_leak_na = $&pd_leak_na"
 echo "supply_ua = $&supply_ua"
+echo "supply_q_on_ua = $&supply_q_on_ua"
 echo "wake_us = $&wake_us"
 .endc
 .end

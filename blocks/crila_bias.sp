@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * crila_bias.sp   Beta-multiplier bias, vcm references and keeper
 * ---------------------------------------------------------------------------
-.subckt crila_bias vdda vss bias_en vcm vcm_in ibn_gm ibn_ota
+.subckt crila_bias vdda vss bias_en vcm vcm_in ibn_gm ibn_ota bias_en_q ibn_ota_q
 
 * ---------------------------------------------------------------------------
 * Enable buffers
@@ -18,6 +18,18 @@ xbufp bias_on bias_en_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58                                   $ as xinvp
 xbufn bias_on bias_en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                                   $ as xinvn
+* Q channel
+xinvqp bias_en_q_b bias_en_q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ drives one small inverter, long for leakage
+xinvqn bias_en_q_b bias_en_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ as xinvqp
+xbufqp bias_q_on bias_en_q_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ drives the gate of xsq alone
+xbufqn bias_q_on bias_en_q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42                               $ as xbufqp
+* bias_en_q meets only these minimum gates, too little for its metal, so it
+* gets the smallest kit diode.
+xant_bias_en_q vss bias_en_q sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
 
 * ---------------------------------------------------------------------------
 * Beta-multiplier core
@@ -70,6 +82,13 @@ xogm ibn_gm vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4
 + ad=4.64 as=4.64 pd=32.58 ps=32.58                                 $ unit, 1:1 with xm1
 xoota ibn_ota vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4
 + ad=4.64 as=4.64 pd=32.58 ps=32.58                                 $ unit, 1:1 with xm1
+* The Q sink shares vbn and is switched at its drain. The Q core's OTA clamps
+* ibn_ota_q to vdda whenever bias_en_q is low, so the switch must block there,
+* and a regular-Vt switch leaks far less than the LVT unit with its gate at 0.
+xootaq ibn_q_sink vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4
++ ad=4.64 as=4.64 pd=32.58 ps=32.58                                 $ unit, 1:1 with xm1, matched to xoota
+xsq ibn_ota_q bias_q_on ibn_q_sink vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                                   $ drops 10 to 32 mV, 0.16 % of the copy
 
 * ---------------------------------------------------------------------------
 * vcm divider

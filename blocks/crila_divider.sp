@@ -23,14 +23,17 @@ xdump tap dump bit_n bit   vdda vss crila_divider_unit
 .ends crila_divider_leg
 
 .subckt crila_gate_driver in out out_n vdda vss
+* A minimum-length pfet_01v8 held off leaks about 90 nA per um at ff, 105 C,
+* and one PMOS of each driver is always off, so both are 0.35 um long. The
+* bits are static, so the weak pull-up costs nothing.
 xn1 out_n in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                  $ static level, minimum size
-xp1 out_n in vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26                  $ twice the NMOS for a mid-rail trip
+xp1 out_n in vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                  $ long for leakage, 10 pA off
 xn2 out out_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp2 out out_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
+xp2 out out_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.35
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends crila_gate_driver
 
 .subckt crila_divider vdda vss in out dump gain2 gain1 gain0

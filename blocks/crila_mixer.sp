@@ -4,12 +4,15 @@
 * The complementary phase lags the true one by an inverter delay. At mid-rail
 * signal nodes a transmission gate stays on through its slower device, so the
 * incoming pair is on before the outgoing pair is off at both edges.
+* The buffer's PMOS are 0.35 um long because a minimum-length pfet_01v8 held
+* off leaks about 0.1 uA per um at ff, 105 C, and with the reference static
+* one or two of them are off.
 
 .subckt crila_mixer_inverter in out vdda vss
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26                  $ edges under 1 ns into four gates
-xp out in vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.487 as=0.487 pd=3.94 ps=3.94                  $ twice the NMOS for equal edges
+xp out in vdda vdda sky130_fd_pr__pfet_01v8 w=3.36 l=0.35
++ ad=0.974 as=0.974 pd=7.3 ps=7.3                    $ long for leakage, twice as wide to keep the rising edge
 .ends crila_mixer_inverter
 
 .subckt crila_mixer_switch a b gn gp vdda vss

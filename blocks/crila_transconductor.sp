@@ -56,6 +56,7 @@ xoffn vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 * placed between the drain (M1 and the PMOS source) and the M3 gate.
 
 .subckt crila_transconductor_half vdda vss pin vcm_in source drain sense vbp vbn vcp en_b out
++ en_q_b vcm_q outq
 
 * input bias
 xrb pin vcm_in vss sky130_fd_pr__res_high_po w=0.35 l=1030   $ 1 MOhm, carries no DC
@@ -117,12 +118,16 @@ xmpd drain vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=10
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * boost loop compensation
-* Three units inside the kit's 30 um MIM limit give the 4.08 pF of one 45 um
-* square. The bottom plates are on vss, so their capacitance to the substrate
-* needs no wire load.
+* Five units inside the kit's 30 um MIM limit give 6.8 pF. The Q copies on
+* M2's gate lift the loop gain's shelf between 3 and 10 MHz above unity with
+* three units (44 deg at ff), so two more push the crossing below it. The
+* bottom plates are on vss, so their capacitance to the substrate needs no
+* wire load.
 xcca drain vss sky130_fd_pr__cap_mim_m3_1 w=25.92 l=25.92   $ 1.36 pF unit, dominant pole
 xccb drain vss sky130_fd_pr__cap_mim_m3_1 w=25.92 l=25.92
 xccc drain vss sky130_fd_pr__cap_mim_m3_1 w=25.92 l=25.92
+xccd drain vss sky130_fd_pr__cap_mim_m3_1 w=25.92 l=25.92
+xcce drain vss sky130_fd_pr__cap_mim_m3_1 w=25.92 l=25.92
 
 * level shift M3
 xm3 vdda sense gate vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
@@ -195,6 +200,45 @@ xm6c out vcp hold_cut vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
 xm6d out vcp hold_cut vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
 + ad=4.64 as=4.64 pd=32.58 ps=32.58
 
+* Q copy
+* The same copy, cascode and DC source again for the Q output. Its cascode
+* gate is vcm_q, which follows vcm_in while the Q pair is enabled and sits
+* at vss otherwise; the copy then rests in triode at zero current.
+xm4qa cascode_q gate vss vss sky130_fd_pr__nfet_01v8 w=30.4 l=3
++ ad=8.816 as=8.816 pd=61.38 ps=61.38                $ as the I copy
+xm4qb cascode_q gate vss vss sky130_fd_pr__nfet_01v8 w=30.4 l=3
++ ad=8.816 as=8.816 pd=61.38 ps=61.38
+xm4qc cascode_q gate vss vss sky130_fd_pr__nfet_01v8 w=30.4 l=3
++ ad=8.816 as=8.816 pd=61.38 ps=61.38
+xm4qd cascode_q gate vss vss sky130_fd_pr__nfet_01v8 w=30.4 l=3
++ ad=8.816 as=8.816 pd=61.38 ps=61.38
+xm5qa outq vcm_q cascode_q cascode_q sky130_fd_pr__nfet_01v8_lvt w=16 l=3
++ ad=4.64 as=4.64 pd=32.58 ps=32.58                  $ as the I copy cascode, own p-well
+xm5qb outq vcm_q cascode_q cascode_q sky130_fd_pr__nfet_01v8_lvt w=16 l=3
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm5qc outq vcm_q cascode_q cascode_q sky130_fd_pr__nfet_01v8_lvt w=16 l=3
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm5qd outq vcm_q cascode_q cascode_q sky130_fd_pr__nfet_01v8_lvt w=16 l=3
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmdcqa hold_q vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20.38 l=10
++ ad=5.9102 as=5.9102 pd=41.34 ps=41.34              $ as the I DC source
+xmdcqb hold_q vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20.38 l=10
++ ad=5.9102 as=5.9102 pd=41.34 ps=41.34
+xmdcqc hold_q vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20.38 l=10
++ ad=5.9102 as=5.9102 pd=41.34 ps=41.34
+xmdcqd hold_q vbp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20.38 l=10
++ ad=5.9102 as=5.9102 pd=41.34 ps=41.34
+xmcutq hold_cut_q en_q_b hold_q vdda sky130_fd_pr__pfet_01v8 w=40 l=0.5
++ ad=11.6 as=11.6 pd=80.58 ps=80.58                  $ as the I cut, opened by the Q enable
+xm6qa outq vcp hold_cut_q vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
++ ad=4.64 as=4.64 pd=32.58 ps=32.58                  $ as the I DC source cascode
+xm6qb outq vcp hold_cut_q vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm6qc outq vcp hold_cut_q vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm6qd outq vcp hold_cut_q vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 * power-down clamps
 xoffd drain en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42                  $ holds M3 off
@@ -210,14 +254,33 @@ xoffg gate en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * can open either boost loop on the flat extraction.
 
 .subckt crila_transconductor vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i
-+ drainp sensep drainn sensen
++ drainp sensep drainn sensen bias_en_q outqp_i outqn_i
 
 xbias vdda vss ibn_gm bias_en vbn en_b vcp crila_transconductor_bias
 
 xplus  vdda vss inp vcm_in source_p drainp sensep ibn_gm vbn vcp en_b outp_i
-+ crila_transconductor_half
++ en_q_b vcm_q outqp_i crila_transconductor_half
 xminus vdda vss inn vcm_in source_n drainn sensen ibn_gm vbn vcp en_b outn_i
-+ crila_transconductor_half
++ en_q_b vcm_q outqn_i crila_transconductor_half
+
+* Q enable
+* bias_en_q is high only while bias_en is, so the Q pair needs no gating of
+* its own by bias_en.
+xinvqn en_q_b bias_en_q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                  $ static level, minimum size
+xinvqp en_q_b bias_en_q vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* Q cascode gate switch
+* The gates draw no current, so the pass pair only has to settle 4 pF of
+* cascode gates. Long channels keep the keeper's vcm_in from leaking into
+* the clamp in power-down.
+xpassqn vcm_q bias_en_q vcm_in vss sky130_fd_pr__nfet_01v8 w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ long against leakage
+xpassqp vcm_q en_q_b vcm_in vdda sky130_fd_pr__pfet_01v8 w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffq vcm_q en_q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                  $ holds the Q cascodes off
 
 * degeneration
 xrdeg source_p source_n vss sky130_fd_pr__res_high_po w=1.41 l=7.47   $ 2 kOhm, the unit of Rf

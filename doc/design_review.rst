@@ -420,3 +420,85 @@ the hard macro and stand open in ``signoff/pending``.
      - The reset test also counts unknowns for 20 cycles after pd falls.
      - The copy sequencer_count_unreset among the sequencer's test cases
        (80 unknowns); row sequencer_reset.
+
+7 Review of the plan for the dual-phase mode
+============================================
+
+The plan for the quadrature channel was reviewed before it was built, by
+working its loads, sequences, budgets and rows through concrete cases. The
+table lists its six findings. Y4 and Y6 concern the assembled macro and the
+model's range, which stand open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - Y1
+     - The Q copies hang on M2's gate, the boost loop's second pole, and
+       raise its capacitance about 1.4 times with the copy saturated and
+       1.6 times with it disabled in triode. The plan had checked that load
+       only for its gain shift.
+     - Moderate
+     - The boost loop's margin is judged in both dual states at every
+       corner, and each row reads the worse mode.
+     - Row transconductor_boost_loop (boost bench, both states of
+       bias_en_q); row boost_loop of the macro (loops bench, code 0 with
+       dual low and code 1 with dual high); the loops cases
+       loops_boost_dual_worse and loops_boost_single_worse.
+   * - Y2
+     - With the Q OTA off and its code following the pins, the Q ladders,
+       Rf and the discharged Q filter capacitors load the dump keeper at
+       about 150 kOhm, which moves the I channel's TIA inputs by about
+       0.19 V at a first power-up in dual low. The plan also had the two
+       cores share a dump node that the core has no port for.
+     - Serious
+     - The Q core's gain bits are code 0 while the latched dual is low, so
+       its ladders isolate its TIA. Each core keeps its own dump keeper.
+     - The wakeup bench's first power-up in dual low and in dual high; the
+       gain rows in dual low with the Q core present; the sequencer bench's
+       gated gain bits.
+   * - Y3
+     - A dual flop cleared by pd reads 0, so the Q channel never wakes, and
+       a flop exempt from the clear has no clock in power-down and is
+       unknown at first power-up. Nothing drove the Q core's bias enable.
+     - Serious
+     - dual is held by a kit latch, transparent while pd is high and exempt
+       from the clear. The sequencer gives bias_en_q and cm_en_q, and every
+       dual run is refused while cm_en_q is low.
+     - The sequencer bench's dual cases and the reset test; the copies
+       sequencer_dual_cleared, sequencer_dual_clocked and
+       sequencer_dual_open_awake; the known-answer cases dual_q_never,
+       power_q_never and wakeup_quadrature_never.
+   * - Y4
+     - The sequencer's kit cells leak about 0.25 to 0.33 uA at 105 C and
+       1.98 V, which would put a power-down row on both supplies over 1 uA.
+     - Moderate
+     - The assembled macro's row is the vdda current, with vddd printed
+       beside it.
+     - Open with the assembled macro (macro_assembly in
+       ``signoff/pending``). The powerdown bench of the macro already
+       prints both supplies in both states of dual.
+   * - Y5
+     - At a 0.2 dB channel match the amplitude at 120 deg is 1.75 % off
+       against a 1 % row, and 1 mV of offset on Y costs 0.73 deg at the
+       smallest input.
+     - Moderate
+     - Offsets are subtracted, the input is 3.6 mVpp, the amplitude is
+       judged against the I channel's own in-phase reading, and the
+       channels must match within 0.1 dB.
+     - The dual bench's rows; the known-answer cases dual_q_gain_low (with
+       offsets on both channels), dual_q_leak and dual_mode_high.
+   * - Y6
+     - An interferer of 3.2 mV peak with a 3-sigma chopped offset of 2.4 mV
+       reaches about 2.65 uA in the ladders at ss, while the model took only
+       the transconductor's range and the TIA's swing.
+     - Moderate
+     - The model takes the ladders' compression from a current sweep at
+       each corner.
+     - Open with the model's range (model_range in ``signoff/pending``).
+       The ladder itself is judged at 3.2 uA by row divider_full_current.

@@ -9,6 +9,7 @@
 + gate_p mid_p vcas_p lift_p shift_p cascode_p hold_p hold_cut_p source_p drain_p
 + gate_n mid_n vcas_n lift_n shift_n cascode_n hold_n hold_cut_n source_n drain_n
 + vbn en_b vcp
++ cascode_q_p hold_q_p hold_cut_q_p cascode_q_n hold_q_n hold_cut_q_n vcm_q en_q_b
 
 * ---------------------------------------------------------------------------
 * Deep n-well junctions
@@ -25,12 +26,16 @@ xddn_cascode_p vss cascode_p sky130_fd_pr__model__parasitic__diode_ps2dn
 + area=387.5 perim=78.9                               $ under the four 16/3 fingers of M5
 xddn_shift_p   vss shift_p   sky130_fd_pr__model__parasitic__diode_ps2dn
 + area=180.2 perim=59.2                               $ under the one 16/3 finger of xmr
+xddn_cascode_q_p vss cascode_q_p sky130_fd_pr__model__parasitic__diode_ps2dn
++ area=387.5 perim=78.9                               $ under the four 16/3 fingers of the Q M5
 xddn_source_n  vss source_n  sky130_fd_pr__model__parasitic__diode_ps2dn
 + area=387.5 perim=78.9
 xddn_cascode_n vss cascode_n sky130_fd_pr__model__parasitic__diode_ps2dn
 + area=387.5 perim=78.9
 xddn_shift_n   vss shift_n   sky130_fd_pr__model__parasitic__diode_ps2dn
 + area=180.2 perim=59.2
+xddn_cascode_q_n vss cascode_q_n sky130_fd_pr__model__parasitic__diode_ps2dn
++ area=387.5 perim=78.9
 
 * ---------------------------------------------------------------------------
 * Wires
@@ -58,4 +63,12 @@ cw_drain_n    drain_n    vss 10f
 cw_vbn        vbn        vss 20f
 cw_en_b       en_b       vss 10f
 cw_vcp        vcp        vss 20f
+cw_cascode_q_p  cascode_q_p  vss 5f
+cw_hold_q_p     hold_q_p     vss 5f
+cw_hold_cut_q_p hold_cut_q_p vss 5f
+cw_cascode_q_n  cascode_q_n  vss 5f
+cw_hold_q_n     hold_q_n     vss 5f
+cw_hold_cut_q_n hold_cut_q_n vss 5f
+cw_vcm_q        vcm_q        vss 20f
+cw_en_q_b       en_q_b       vss 10f
 .ends crila_transconductor_loads

@@ -5,9 +5,18 @@
 module crila_sequencer (
   input  logic clk,
   input  logic pd,
+  input  logic dual,
+  input  logic gain2,
+  input  logic gain1,
+  input  logic gain0,
   output logic bias_en,
   output logic cm_en,
-  output logic ready
+  output logic ready,
+  output logic bias_en_q,
+  output logic cm_en_q,
+  output logic gainq2,
+  output logic gainq1,
+  output logic gainq0
 );
 
   localparam logic [3:0] CM_COUNT    = 4'd3;
@@ -16,6 +25,7 @@ module crila_sequencer (
   logic       sync_first;
   logic       sync_second;
   logic [3:0] count;
+  logic       dual_en;
 
   // pd clears every flop without a clock, so a pulse shorter than a clock
   // period still restarts the whole sequence.
@@ -39,5 +49,20 @@ module crila_sequencer (
   end
 
   assign bias_en = sync_second;
+
+  // Q channel
+  // dual is taken by a latch open while pd is high and kept out of the clear,
+  // so it is known at the first power-up without a clock and cannot change
+  // while awake.
+  always_latch begin
+    if (pd)
+      dual_en = dual;
+  end
+
+  assign bias_en_q = bias_en & dual_en;
+  assign cm_en_q   = cm_en & dual_en;
+  assign gainq2    = gain2 & dual_en;
+  assign gainq1    = gain1 & dual_en;
+  assign gainq0    = gain0 & dual_en;
 
 endmodule

@@ -273,6 +273,8 @@ set pmos_row {
     {pfet_01v8     1    0.5  1 {vdda vbp} bias_on}
     {pfet_01v8     2    0.5  1 {vdda bias_on} bias_en_b}
     {pfet_01v8     2    0.5  1 {vdda bias_en_b} bias_en}
+    {pfet_01v8     0.42 0.5  1 {vdda bias_en_q_b} bias_en_q}
+    {pfet_01v8     0.42 0.5  1 {vdda bias_q_on} bias_en_q_b}
 }
 
 set nmos_row {
@@ -289,18 +291,24 @@ set nmos_row {
     {nfet_01v8     1    0.5  1 {vss vbn} bias_en_b}
     {nfet_01v8     1    0.5  1 {vss bias_on} bias_en_b}
     {nfet_01v8     1    0.5  1 {vss bias_en_b} bias_en}
+    {nfet_01v8     0.42 0.5  1 {vss bias_en_q_b} bias_en_q}
+    {nfet_01v8     0.42 0.5  1 {vss bias_q_on} bias_en_q_b}
 }
 
-# Beta multiplier and outputs as D O B B A B B O D, one finger of the
+# Beta multiplier and outputs as D O B B A B B O Q D, one finger of the
 # schematic's width each, because the LVT model's narrow-width shift moves
 # the current by 3 % at four fingers of 4 um. A is xm1, B the four xm2, O
-# the outputs and D a dummy.
+# the outputs, Q the Q core's sink beside the I core's in the same
+# orientation, and D a dummy. The Q sink's drain switch follows the row.
 set unit_a     {nfet_01v8_lvt 16 4 1 {vss vbn} vbn}
 set unit_b     {nfet_01v8_lvt 16 4 1 {nr vbp} vbn}
 set unit_gm    {nfet_01v8_lvt 16 4 1 {vss ibn_gm} vbn}
 set unit_ota   {nfet_01v8_lvt 16 4 1 {ibn_ota vss} vbn}
+set unit_q     {nfet_01v8_lvt 16 4 1 {ibn_q_sink vss} vbn}
 set unit_dummy {nfet_01v8_lvt 16 4 1 {vss vss} vss}
-set mirror_row [list $unit_dummy $unit_gm $unit_b $unit_b $unit_a $unit_b $unit_b $unit_ota $unit_dummy]
+set switch_q   {nfet_01v8     2  0.5 1 {ibn_q_sink ibn_ota_q} bias_q_on}
+set mirror_row [list $unit_dummy $unit_gm $unit_b $unit_b $unit_a $unit_b $unit_b $unit_ota $unit_q \
+    $unit_dummy $switch_q]
 
 # Divider units as V I V V I V, so both strings share one centroid, then xrs
 # {w l left right}
@@ -394,13 +402,15 @@ rect metal1 [expr {$string_x - 0.1}] [expr {$y_copy_b - 0.13}] [expr {$x_ref + 0
 # Enables and references keep a rail between them and the signal nets.
 
 set spine_nets {
-    bias_en bias_en_b bias_on vss vbp vbn st keep_mid keep_up keep_ref keep_down
-    vdda vcm_top vin_top vcm_bot vin_bot vcm vcm_in ibn_gm ibn_ota
+    bias_en bias_en_b bias_on bias_en_q bias_en_q_b bias_q_on vss vbp vbn st
+    keep_mid keep_up keep_ref keep_down vdda vcm_top vin_top vcm_bot vin_bot vcm
+    vcm_in ibn_gm ibn_ota ibn_ota_q
 }
-set ports {vdda vss bias_en vcm vcm_in ibn_gm ibn_ota}
+set ports {vdda vss bias_en vcm vcm_in ibn_gm ibn_ota bias_en_q ibn_ota_q}
 
 set y [channel gates_p [expr {$y_low_tap - 0.6}] \
-    {vdda keep_ref keep_up keep_mid keep_down vbp vss bias_en_b bias_on bias_en}]
+    {vdda keep_ref keep_up keep_mid keep_down vbp vss bias_en_b bias_on bias_en
+     bias_en_q_b bias_en_q}]
 
 set x_rows 3.0
 set reach_p 0.0
@@ -410,22 +420,23 @@ lassign [mos_row $pmos_row $x_rows $y_p 1 gates_p diffusion n vdda] right_p tap_
 rect nwell [expr {$x_rows - 1.0}] [expr {$tap_p - 0.6}] [expr {$right_p + 1.0}] [expr {$y_p + $reach_p + 0.4}]
 
 set y [channel diffusion [expr {$tap_p - 0.5}] \
-    {bias_en_b bias_on vdda vbp vbn st keep_mid keep_bottom keep_top keep_down keep_up keep_ref
-     vcm_top vin_top vcm vcm_in vcm_bot vin_bot vss}]
+    {bias_en_q_b bias_q_on bias_en_b bias_on vdda vbp vbn st keep_mid keep_bottom keep_top
+     keep_down keep_up keep_ref vcm_top vin_top vcm vcm_in vcm_bot vin_bot vss}]
 
 set reach_n 0.0
 foreach device $nmos_row { lassign $device model w; set reach_n [expr {max($reach_n, [gate_reach $model $w] + 0.28)}] }
 set y_n [expr {$y - 0.5 - 0.6 - $reach_n}]
 lassign [mos_row $nmos_row $x_rows $y_n -1 gates_n diffusion p vss] right_n
 
-set y [channel gates_n [expr {$y_n - $reach_n - 0.6}] {bias_en bias_en_b bias_on vss st keep_up keep_ref vbn}]
+set y [channel gates_n [expr {$y_n - $reach_n - 0.6}] {bias_en_q bias_en_q_b bias_q_on bias_en bias_en_b bias_on vss st keep_up keep_ref vbn}]
 
 set reach_m [expr {[gate_reach nfet_01v8_lvt 16] + 0.28}]
 set y_m [expr {$y - 1.2 - $reach_m}]
 lassign [mos_row $mirror_row [expr {$x_rows + 43.0}] $y_m 1 gates_n mirror p vss 1] right_m tap_m
 
 set y [channel mirror [expr {$tap_m - 0.5}] \
-    {ibn_gm ibn_ota vbn vbp nr vss vcm_a vcm_b vcm_top vcm_bot vin_top vin_bot vcm vcm_in}]
+    {ibn_gm ibn_ota ibn_q_sink ibn_ota_q vbn vbp nr vss vcm_a vcm_b vcm_top vcm_bot vin_top
+     vin_bot vcm vcm_in}]
 
 # resistors, each shifted right of the one above so that end stubs pass clear
 set y [expr {$y - 2.0}]
@@ -455,9 +466,18 @@ stub gates_p keep_ref $x_ref $y_copy_b 0
 via1 $x_mid $y_low_tap
 stub gates_p keep_mid $x_mid $y_low_tap 0
 
-# risers beside xcp (bias_on) and xsk (st)
+# risers beside xcp (bias_on), xsk (st) and the Q buffers (bias_en_q_b)
 riser bias_on [lindex $gaps(diffusion,gates_p) 7] gates_p diffusion
 riser st [lindex $gaps(diffusion,gates_n) 7] diffusion gates_n
+riser bias_en_q_b [lindex $gaps(diffusion,gates_p) 10] gates_p diffusion
+riser bias_en_q_b [lindex $gaps(diffusion,gates_n) 13] diffusion gates_n
+
+# bias_en_q meets only the two minimum gates of its inverter, too little
+# for its tracks, so it gets the smallest kit diode right of the NMOS row.
+set x_diode [expr {$right_n + 2.0}]
+place [device diode_pw2nd_05v5 w 0.45 l 0.45] $x_diode $y_n
+via1 $x_diode $y_n
+stub gates_n bias_en_q $x_diode $y_n 0
 
 # ---------------------------------------------------------------------------
 # Spines and ports

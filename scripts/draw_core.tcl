@@ -485,7 +485,7 @@ proc draw_spines {y_top ports} {
 set unit_n   {nfet_01v8_lvt 1.5 2.2 1}
 set unit_p   {pfet_01v8_lvt 2   2.2 1}
 set driver_n {nfet_01v8 0.42 0.15 1}
-set driver_p {pfet_01v8 0.84 0.15 1}
+set driver_p {pfet_01v8 0.42 0.35 1}
 
 proc ladder_units {d out} {
     set units {}
@@ -527,7 +527,7 @@ lappend divider_columns [dummy_column]
 # ---------------------------------------------------------------------------
 
 set inverter_n {nfet_01v8 0.84 0.15 1}
-set inverter_p {pfet_01v8 1.68 0.15 1}
+set inverter_p {pfet_01v8 3.36 0.35 1}
 set switch_n   {nfet_01v8_lvt 0.42 0.15 1}
 set switch_p   {pfet_01v8_lvt 0.55 0.35 1}
 

@@ -349,8 +349,9 @@ proc deep_well {body x1 y1 x2 y2} {
 # Columns from the inner edge outward: supply, references and enable, vss,
 # then the signal nets.
 
-set side_nets {vdda vbp vbn vcp en_b vss vcm_in pin source sense drain gate
-    mid vcas lift shift cascode hold hold_cut out}
+set side_nets {vdda vbp vbn vcp en_b en_q_b vcm_q vss vcm_in pin source sense
+    drain gate mid vcas lift shift cascode hold hold_cut cascode_q hold_q
+    hold_cut_q out outq}
 
 set side_columns {}
 set x 0.6
@@ -361,13 +362,19 @@ foreach net $side_nets {
 set bus_width $x
 set rows_left [expr {$bus_width + 2.0}]
 
-# PMOS source and DC source in A B B A order, M2 and its copy likewise
+# PMOS source, I DC source and Q DC source in A B C C B A order, and M2
+# with its I and Q copies likewise, with a tap at each group's centre to
+# keep every n-diffusion within 15 um of one
 set pmos_row {
     {tap vdda}
     {mos pfet_01v8_lvt 20    10 1 vdda vbp drain}
     {tap vdda}
     {mos pfet_01v8_lvt 20.38 10 1 vdda vbp hold}
     {tap vdda}
+    {mos pfet_01v8_lvt 20.38 10 1 vdda vbp hold_q}
+    {tap vdda}
+    {mos pfet_01v8_lvt 20.38 10 1 vdda vbp hold_q}
+    {tap vdda}
     {mos pfet_01v8_lvt 20.38 10 1 vdda vbp hold}
     {tap vdda}
     {mos pfet_01v8_lvt 20    10 1 vdda vbp drain}
@@ -375,6 +382,10 @@ set pmos_row {
     {mos pfet_01v8_lvt 20    10 1 vdda vbp drain}
     {tap vdda}
     {mos pfet_01v8_lvt 20.38 10 1 vdda vbp hold}
+    {tap vdda}
+    {mos pfet_01v8_lvt 20.38 10 1 vdda vbp hold_q}
+    {tap vdda}
+    {mos pfet_01v8_lvt 20.38 10 1 vdda vbp hold_q}
     {tap vdda}
     {mos pfet_01v8_lvt 20.38 10 1 vdda vbp hold}
     {tap vdda}
@@ -385,16 +396,25 @@ set pmos_row {
     {mos pfet_01v8     20   0.5 2 hold en_b hold_cut}
     {mos pfet_01v8_lvt 16  0.35 4 hold_cut vcp out}
     {tap vdda}
+    {mos pfet_01v8     20   0.5 2 hold_q en_q_b hold_cut_q}
+    {mos pfet_01v8_lvt 16  0.35 4 hold_cut_q vcp outq}
+    {tap vdda}
 }
 set nmos_row {
     {tap vss}
     {mos nfet_01v8 30   3 1 vss gate source}
     {mos nfet_01v8 30.4 3 1 vss gate cascode}
+    {mos nfet_01v8 30.4 3 1 vss gate cascode_q}
+    {tap vss}
+    {mos nfet_01v8 30.4 3 1 vss gate cascode_q}
     {mos nfet_01v8 30.4 3 1 vss gate cascode}
     {mos nfet_01v8 30   3 1 vss gate source}
     {tap vss}
     {mos nfet_01v8 30   3 1 vss gate source}
     {mos nfet_01v8 30.4 3 1 vss gate cascode}
+    {mos nfet_01v8 30.4 3 1 vss gate cascode_q}
+    {tap vss}
+    {mos nfet_01v8 30.4 3 1 vss gate cascode_q}
     {mos nfet_01v8 30.4 3 1 vss gate cascode}
     {mos nfet_01v8 30   3 1 vss gate source}
     {tap vss}
@@ -418,6 +438,9 @@ set well_row {
     {space 8}
     {well cascode}
     {mos nfet_01v8_lvt 16 3 4 cascode vcm_in out}
+    {space 8}
+    {well cascode_q}
+    {mos nfet_01v8_lvt 16 3 4 cascode_q vcm_q outq}
 }
 # Rb as 20 units of one width, which LVS merges into the schematic's one
 set resistor_row {
@@ -427,6 +450,8 @@ set resistor_row {
     {tap vss}
 }
 set mim_row {
+    {mim 25.92 drain vss}
+    {mim 25.92 drain vss}
     {mim 25.92 drain vss}
     {mim 25.92 drain vss}
     {mim 25.92 drain vss}
@@ -477,6 +502,9 @@ set bias_pmos_row {
     {mos pfet_01v8     0.84 0.15 1 vdda bias_en en_b}
     {mos pfet_01v8     1  0.15 1 vdda bias_en vbp}
     {tap vdda}
+    {mos pfet_01v8     0.84 0.15 1 vdda bias_en_q en_q_b}
+    {mos pfet_01v8     1  1    1 vcm_in en_q_b vcm_q}
+    {tap vdda}
 }
 set bias_nmos_row {
     {tap vss}
@@ -485,6 +513,10 @@ set bias_nmos_row {
     {mos nfet_01v8 2 2 1 vss vbn vbn}
     {mos nfet_01v8 0.42 0.15 1 vss bias_en en_b}
     {mos nfet_01v8 1    0.15 1 vss en_b vbn}
+    {tap vss}
+    {mos nfet_01v8 0.42 0.15 1 vss bias_en_q en_q_b}
+    {mos nfet_01v8 1    1    1 vcm_in bias_en_q vcm_q}
+    {mos nfet_01v8 0.42 1    1 vss en_q_b vcm_q}
     {tap vss}
 }
 foreach row [list $bias_pmos_row $bias_nmos_row] {
@@ -522,11 +554,17 @@ foreach net $side_nets {
 }
 dict set centre_columns source_p [list [dict get $plus_column source]]
 dict set centre_columns source_n [list [dict get $minus_column source]]
-foreach net {pin sense drain gate mid vcas lift shift cascode hold hold_cut out source} {
+foreach net {pin sense drain gate mid vcas lift shift cascode hold hold_cut
+        cascode_q hold_q hold_cut_q out outq source} {
     dict unset centre_columns $net
 }
 set enable_column [expr {$x_plus + 2.0}]
+# The Q enable comes down beside the minus side, next to the Q inverter at
+# the rows' right end, whose small gates a lane across the centre would
+# take over the metal2 antenna ratio.
+set enable_q_column [expr {$x_minus - 2.0}]
 dict set centre_columns bias_en [list $enable_column]
+dict set centre_columns bias_en_q [list $enable_q_column]
 
 set left [expr {$x_plus + 4.0}]
 set y [draw_row p $bias_pmos_row $left [expr {$band_top - 1.0}] $centre_columns]
@@ -550,6 +588,7 @@ foreach net {vcm_in} {
 }
 if {$y_link < 1.0} { error "bias rows reach into the sides: band bottom $y_link" }
 rect metal3 [expr {$enable_column - 0.15}] $y_link [expr {$enable_column + 0.15}] $band_top
+rect metal3 [expr {$enable_q_column - 0.15}] $y_link [expr {$enable_q_column + 0.15}] $band_top
 
 # ---------------------------------------------------------------------------
 # Ports
@@ -569,7 +608,10 @@ set ports [list \
     drainp [dict get $plus_column drain]  \
     sensep [dict get $plus_column sense]  \
     drainn [dict get $minus_column drain] \
-    sensen [dict get $minus_column sense]]
+    sensen [dict get $minus_column sense]  \
+    bias_en_q $enable_q_column            \
+    outqp_i [dict get $plus_column outq]  \
+    outqn_i [dict get $minus_column outq]]
 
 set index 0
 foreach {port x} $ports {

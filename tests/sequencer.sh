@@ -68,18 +68,33 @@ expect_error() {
 # ---------------------------------------------------------------------------
 expect rtl/crila_sequencer.sv "failures = 0" "reset_unknowns = 0"
 
-# ready at edge 15 fails the two checks of that edge in each of the 95
-# wake-ups that clock through it, and the five checks of each of the three
-# clock stops there: 2 x 95 + 3 x 5.
-expect "$(broken ready_early)" "failures = 205" "reset_unknowns = 0"
+# ready at edge 15 fails the two checks of that edge in each of the 238
+# wake-ups that clock through it (95 in each state of dual and 48 in the
+# dual cases), the five checks of each of the six clock stops there, and
+# the three checks after dual moved at edge 15 in either mode:
+# 2 x 238 + 6 x 5 + 2 x 3.
+expect "$(broken ready_early)" "failures = 512" "reset_unknowns = 0"
 
 # ready is unknown once, when pd has risen and no clock has come yet.
 expect "$(broken ready_unreset)" "reset_unknowns = 1"
 
 # The counter left out of the clear looks clean while pd is high, and makes
-# cm_en and ready unknown at every check of the 20 cycles after pd falls:
-# 2 outputs x 2 edges x 20 cycles.
-expect "$(broken count_unreset)" "reset_unknowns = 80"
+# cm_en, ready and cm_en_q (dual high) unknown at every check of the 20
+# cycles after pd falls: 3 outputs x 2 edges x 20 cycles.
+expect "$(broken count_unreset)" "reset_unknowns = 120"
+
+# dual held by a flop in the clear reads 0 through power-down and the
+# first clock of each wake-up, so the Q outputs fail wherever dual is high.
+expect "$(broken dual_cleared)" "failures = 1462" "reset_unknowns = 0"
+
+# dual held by a flop on the clock is unknown at the first power-up until
+# the clock runs: the three Q gain bits after pd rose. The bench sees it
+# miss every move of dual in power-down with the clock stopped.
+expect "$(broken dual_clocked)" "failures = 380" "reset_unknowns = 3"
+
+# A latch left open while awake until ready takes every move of dual in
+# the first 16 cycles of a wake-up.
+expect "$(broken dual_open_awake)" "failures = 1042" "reset_unknowns = 0"
 
 # Inputs that must fail
 expect_error tests/cases/no_such_sequencer.sv    "no sequencer RTL"

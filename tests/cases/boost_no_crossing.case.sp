@@ -2,11 +2,16 @@
 * boost_no_crossing.case.sp   A loop that never reaches unity
 * ---------------------------------------------------------------------------
 * The plus loop's gain is 0.5 at DC, so it has no unity crossing and no
-* margin, and the worse-side figure must not be printed at all.
+* margin in either Q state, and neither mode's figure nor the worse one
+* must be printed at all.
 * bench: boost
-* expect: unity_missing_p = 1 +- 0
-* expect: no phase_margin_p_deg
-* expect: phase_margin_n_deg = 62.287 +- 0.5
+* expect: unity_missing_q_off_p = 1 +- 0
+* expect: unity_missing_q_on_p = 1 +- 0
+* expect: no phase_margin_q_off_p_deg
+* expect: phase_margin_q_off_n_deg = 62.287 +- 0.5
+* expect: phase_margin_q_on_n_deg = 62.287 +- 0.5
+* expect: no phase_margin_q_off_deg
+* expect: no phase_margin_q_on_deg
 * expect: no phase_margin_deg
 .param case_rdeg       = 2k
 .param case_gm_error   = 0
@@ -32,4 +37,13 @@
 .param case_boost_p2_p = 5meg
 .param case_boost_dc_n = 300
 .param case_boost_p2_n = 5meg
+.param case_gm_error_q    = 0
+.param case_i_shift       = 0
+.param case_vcm_q_drop    = 0
+.param case_source_q      = 0.5
+.param case_supply_q      = 20u
+.param case_q_leak_p      = 0
+.param case_q_leak_n      = 0
+.param case_boost_p2q_p   = 5meg
+.param case_boost_p2q_n   = 5meg
 .include tests/cases/transconductor_stand_in.inc

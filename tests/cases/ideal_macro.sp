@@ -40,17 +40,33 @@
 .param boost_p1        = 10k
 .param boost_p2        = 5meg
 .param boost_p2_n      = 5meg
+.param boost_p_dual    = 1e12
+.param boost_p_single  = 1e12
 .param bias_scale      = 1
 .param bias_tau        = 0
 .param mixer_swap      = 0
+.param q_gain_factor   = 1
+.param q_offset        = 0
+.param q_leak          = 0
+.param q_never         = 0
+.param iq_swap         = 0
+.param dual_gain_shift = 0
+.param move_dual_high  = 0
+.param move_dual_low   = 0
+.param analog_q_current = 0
+.param analog_pd_dual  = 0
+.param q_cm_offset     = 0
 
 * ---------------------------------------------------------------------------
 * Lock-in macro
 * ---------------------------------------------------------------------------
 * The output is 12.5 n gain_factor times the pin difference, lagged by an RC
-* of phase_rc and multiplied by the sign of the reference, plus offset.
+* of phase_rc and multiplied by the sign of the reference, plus offset. The
+* quadrature outputs do the same on refq with q_gain_factor and q_offset, and
+* take q_leak of the in-phase product, while the latched dual is high.
 
 .subckt crila vdda vddd vss inp inn ref gain2 gain1 gain0 pd clk outp outn ready
++ refq dual outqp outqn
 
 * input bias, held vcm_in_offset away from VDD/2
 bvcm_in vcm_in vss v = v(vdda, vss) / 2 + vcm_in_offset
@@ -63,24 +79,41 @@ rloadn  inn vcm_in {pin_load}
 bcode code vss v = (v(gain2, vss) > v(vdda, vss) / 2 ? 4 : 0)
 + + (v(gain1, vss) > v(vdda, vss) / 2 ? 2 : 0) + (v(gain0, vss) > v(vdda, vss) / 2 ? 1 : 0)
 
-* input lag and mixer
+* dual latch, following the pin within about 1 us while pd is high
+bdual_en dual_en vss i = v(pd, vss) > v(vddd, vss) / 2
++ ? (v(dual_en, vss) - (v(dual, vss) > v(vddd, vss) / 2 ? 1 : 0)) * 1m : 0
+cdual_en dual_en vss 1n
+rdual_en dual_en vss 1e12
+
+* input lag and mixers
 bdiff diff vss v = signal_scale * v(inp, inn)
 rlag  diff lag 1k
 clag  lag vss {phase_rc / 1k + 1e-18}
 bsign sign vss v = tanh((v(ref, vss) - v(vdda, vss) / 2) / 0.01)
+bsignq signq vss v = tanh((v(refq, vss) - v(vdda, vss) / 2) / 0.01)
 bleak leak vss v = time < mute_switch ? mute_early : mute_late
-bdemod demod vss v = (v(code) > 0.5 ? 12.5 * gain_factor * v(code) : 12.5 * v(leak))
-+ * v(lag) * v(sign) + offset
+bdemod demod vss v = (v(code) > 0.5 ? 12.5 * gain_factor * (1 + dual_gain_shift * v(dual_en)) * v(code)
++ : 12.5 * v(leak)) * v(lag) * v(sign) + offset
+bdemodq demodq vss v = v(dual_en) > 0.5
++ ? 12.5 * q_gain_factor * v(code) * v(lag) * (v(signq) + q_leak * v(sign)) + q_offset : 0
 
-* outputs
-bcm  cm vss v = v(vdda, vss) / 2 + cm_offset
+* outputs, swapped between the channels by iq_swap; a change of the dual pin
+* moves all four by move_dual_high or move_dual_low per supply, as the latch
+* stands
+bmove move vss v = (v(dual_en) > 0.5 ? move_dual_high : move_dual_low) * v(dual, vss) / v(vdda, vss)
+bcm  cm vss v = v(vdda, vss) / 2 + cm_offset + v(move)
 + + cm_pin_slope * ((v(inp, vss) + v(inn, vss)) / 2 - v(vdda, vss) / 2)
-boutp outp vss v = v(cm) + v(demod) / 2
-boutn outn vss v = v(cm) - v(demod) / 2
+bchanneli channeli vss v = iq_swap > 0.5 ? v(demodq) : v(demod)
+bchannelq channelq vss v = iq_swap > 0.5 ? v(demod) : v(demodq)
+boutp outp vss v = v(cm) + v(channeli) / 2
+boutn outn vss v = v(cm) - v(channeli) / 2
+boutqp outqp vss v = v(cm) + q_cm_offset + v(channelq) / 2
+boutqn outqn vss v = v(cm) + q_cm_offset - v(channelq) / 2
 
 * ready after a delay of ready_tau ln 2 from pd falling, never while pd is
 * high or with ready_never set, and low again from sleep_at; the internal
-* enable cm_en rises at a third of the ramp and falls again at cm_sleep_at
+* enable cm_en rises at a third of the ramp and falls again at cm_sleep_at,
+* and cm_en_q with it while the latched dual is high and q_never is clear
 bawake awake vss v = v(pd, vss) < v(vddd, vss) / 2 ? 1 : 0
 rramp  awake ramp {ready_tau / 1n}
 cramp  ramp vss 1n
@@ -88,9 +121,13 @@ bready ready vss v = v(ramp) > 0.5 + ready_pin_slope
 + * ((v(inp, vss) + v(inn, vss)) / 2 - v(vdda, vss) / 2)
 + && v(awake) > 0.5 && ready_never < 0.5 && time < sleep_at ? v(vddd, vss) : 0
 bcm_en cm_en vss v = v(ramp) > 0.3 && time < cm_sleep_at ? v(vddd, vss) : 0
+bcm_en_q cm_en_q vss v = v(ramp) > 0.3 && time < cm_sleep_at && v(dual_en) > 0.5
++ && q_never < 0.5 ? v(vddd, vss) : 0
 
-* supply currents
+* supply currents, the Q channel's share while it is awake
 ianalog  vdda vss {analog_current}
+bianalogq vdda vss i = analog_q_current * v(dual_en) * v(awake)
+bianalogpd vdda vss i = analog_pd_dual * v(dual_en) * (1 - v(awake))
 idigital vddd vss {digital_current}
 .ends crila
 
@@ -176,7 +213,7 @@ ron outn_i vss 1meg
 * Each current output sinks like a conductance of bias_scale / 100 kOhm. With
 * bias_tau set, the sinks follow bias_en through an RC of bias_tau.
 
-.subckt crila_bias vdda vss bias_en vcm vcm_in ibn_gm ibn_ota
+.subckt crila_bias vdda vss bias_en vcm vcm_in ibn_gm ibn_ota bias_en_q ibn_ota_q
 bvcm   vcm    vss v = v(vdda, vss) / 2
 bvcmin vcm_in vss v = v(vdda, vss) / 2
 bon    on     vss v = bias_tau > 0 && v(bias_en, vss) < v(vdda, vss) / 2 ? 0 : 1
@@ -184,29 +221,39 @@ ron    on     lag 1k
 clag   lag    vss {bias_tau / 1k + 1e-18}
 bgm    ibn_gm  vss i = bias_scale * v(lag, vss) * v(ibn_gm, vss) / 100k
 bota   ibn_ota vss i = bias_scale * v(lag, vss) * v(ibn_ota, vss) / 100k
+botaq  ibn_ota_q vss i = (v(bias_en_q, vss) > v(vdda, vss) / 2 ? bias_scale : 0)
++ * v(ibn_ota_q, vss) / 100k
 .ends crila_bias
 
 .subckt crila_transconductor vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i
-+ drainp sensep drainn sensen
++ drainp sensep drainn sensen bias_en_q outqp_i outqn_i
 rinp inp vcm_in 1meg
 rinn inn vcm_in 1meg
 rop outp_i vcm_in 20meg
 ron outn_i vcm_in 20meg
-xboostp vss drainp sensep crila_boost_stand_in p2={boost_p2}
-xboostn vss drainn sensen crila_boost_stand_in p2={boost_p2_n}
+roqp outqp_i vcm_in 20meg
+roqn outqn_i vcm_in 20meg
+xboostp vss drainp sensep bias_en_q crila_boost_stand_in p2={boost_p2}
+xboostn vss drainn sensen bias_en_q crila_boost_stand_in p2={boost_p2_n}
 .ends crila_transconductor
 
 * The boost loop of each side: boost_dc with poles at boost_p1 and p2, from
 * the sense port to the drain port. The minus side's second pole is
-* boost_p2_n, so a case can make either side the worse.
-.subckt crila_boost_stand_in vss drain sense p2=5meg
+* boost_p2_n, so a case can make either side the worse. A third pole follows
+* at boost_p_dual with the Q pair enabled and at boost_p_single without it.
+.subckt crila_boost_stand_in vss drain sense en_q p2=5meg
 bb0 b0 vss v = -boost_dc * v(sense, vss)
 rb1 b0 b1 1k
 cb1 b1 vss {1 / (6.283185307 * boost_p1 * 1k)}
 eb2 b2a vss b1 vss 1
 rb2 b2a b2 1k
 cb2 b2 vss {1 / (6.283185307 * p2 * 1k)}
-edrain drain vss b2 vss 1
+eb3 b3a vss b2 vss 1
+rb3 b3a b3 1k
+cb3 b3 vss {1 / (6.283185307 * boost_p_dual * 1k)}
+rb4 b3a b4 1k
+cb4 b4 vss {1 / (6.283185307 * boost_p_single * 1k)}
+bdrain drain vss v = v(en_q, vss) > 0.9 ? v(b3, vss) : v(b4, vss)
 .ends crila_boost_stand_in
 
 .subckt crila_transconductor_bias vdda vss vbp bias_en vbn en_b vcp

@@ -21,7 +21,7 @@ boutn  outn    vss v = v(vcm) - v(pole) / 2
 bsupply vdda   vss i = 2n + 90u * u(v(bias_en) - vdd/2) + 5u * u(v(cm_en) - vdd/2)
 .ends crila_core
 
-.subckt crila_bias vdda vss bias_en vcm vcm_in ibn_gm ibn_ota
+.subckt crila_bias vdda vss bias_en vcm vcm_in ibn_gm ibn_ota bias_en_q ibn_ota_q
 vvcm    vcm     vss {vdd/2}
 vvcmin  vcm_in  vss {vdd/2}
 bota    ibn_ota vss i = 5u * u(v(bias_en) - vdd/2)
@@ -30,7 +30,7 @@ rgm     ibn_gm  vss 1Meg
 .ends crila_bias
 
 .subckt crila_transconductor vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i
-+ drainp sensep drainn sensen
++ drainp sensep drainn sensen bias_en_q outqp_i outqn_i
 rbp   inp     vcm_in 1Meg
 rbn   inn     vcm_in 1Meg
 bdiff diff    vss    v = v(inp) - v(inn)

@@ -7,7 +7,7 @@
 * noiseless or 1 TOhm.
 
 .subckt crila_transconductor vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i
-+ drainp sensep drainn sensen
++ drainp sensep drainn sensen bias_en_q outqp_i outqn_i
 ribn  ibn_gm vss 100k
 rinp  inp  vcm_in 1e12
 rinn  inn  vcm_in 1e12

@@ -44,7 +44,7 @@ rfp outn inp 100k
 rfn outp inn 100k
 .ends crila_tia_feedback
 
-.subckt crila_bias vdda vss bias_en vcm vcm_in ibn_gm ibn_ota
+.subckt crila_bias vdda vss bias_en vcm vcm_in ibn_gm ibn_ota bias_en_q ibn_ota_q
 bvcm   vcm     vss v = v(vdda, vss) / 2
 bvcmin vcm_in  vss v = v(vdda, vss) / 2
 bota   ibn_ota vss i = v(bias_en, vss) > v(vdda, vss) / 2 ? (time > 0 ? case_ibn_woken : case_ibn) : 0

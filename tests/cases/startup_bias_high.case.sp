@@ -6,4 +6,7 @@
 * expect: no bias_settle_us
 * expect: no ibn_ota_ua
 .param bias_scale = 1
+.param q_scale    = 1
+.param q_tau      = 0
+.param q_leak     = 0
 .include tests/cases/startup_stand_in.inc

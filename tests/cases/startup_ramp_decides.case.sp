@@ -12,4 +12,7 @@
 * expect: bias_settle_us = 0.50 +- 0.03
 .param bias_scale = 0.38462
 .param bias_tau   = 0
+.param q_scale    = 1
+.param q_tau      = 0
+.param q_leak     = 0
 .include tests/cases/startup_stand_in.inc

@@ -31,4 +31,13 @@
 .param case_boost_p2_n    = 5meg
 .param case_high          = 0.2
 .param case_source        = 0.1
+.param case_gm_error_q    = 0.05
+.param case_i_shift       = 0
+.param case_vcm_q_drop    = 0
+.param case_source_q      = 0.1
+.param case_supply_q      = 20u
+.param case_q_leak_p      = 0
+.param case_q_leak_n      = 0
+.param case_boost_p2q_p   = 5meg
+.param case_boost_p2q_n   = 5meg
 .include tests/cases/transconductor_stand_in.inc

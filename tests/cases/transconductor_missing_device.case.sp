@@ -22,7 +22,7 @@ xmpa case_pfet_only
 .ends case_half_short
 
 .subckt crila_transconductor vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i
-+ drainp sensep drainn sensen
++ drainp sensep drainn sensen bias_en_q outqp_i outqn_i
 ribn   ibn_gm vss 100k
 rinp   inp vcm_in 1meg
 rinn   inn vcm_in 1meg

@@ -13,6 +13,12 @@
 * expect: no gm_error_pct
 * expect: no out_low_margin_mv
 * expect: no out_high_margin_mv
+* expect: no gm_error_q_pct
+* expect: no q_to_i_pct
+* expect: no i_mode_shift_pct
+* expect: no q_off_current_na
+* expect: no out_low_margin_q_mv
+* expect: no out_high_margin_q_mv
 .model case_n nmos level=1 vto=0.5  kp=200u
 .model case_p pmos level=1 vto=-0.5 kp=100u
 
@@ -25,7 +31,7 @@ msky130_fd_pr__pfet_01v8_lvt d g s b case_p w=1u l=1u
 .ends sky130_fd_pr__pfet_01v8_lvt
 
 .subckt crila_transconductor vdda vss inp inn vcm_in ibn_gm bias_en outp_i outn_i
-+ drainp sensep drainn sensen
++ drainp sensep drainn sensen bias_en_q outqp_i outqn_i
 bgate     ibn_gm         vss v = v(vdda, vss) - 0.9
 bvcp      vcp            vss v = v(vdda, vss) - 0.9
 bsourcep  source_p       vss v = v(inp, vss) - 0.8

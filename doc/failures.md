@@ -360,3 +360,40 @@ the drawn checks of `signoff run signoff/crila_core.toml`.
 - **A failed count printed as empty.** `set -e` does not stop on a failed
   `$(...)` inside `echo`. Fix: every count is assigned to a variable
   before it is printed.
+
+## Dual-phase mode
+
+- **The Q copies lifted the boost loop over a shelf.** The loop gain has a
+  shelf near 0 dB between 3 and 10 MHz. The Q copies' gate load on M2's
+  gate raised it above unity, so the last crossing moved to about 5 MHz:
+  54.8 deg with the Q pair off and 43.6 deg with it on, schematic at ff.
+  Fix: five compensation MIM units instead of three, which puts the shelf
+  2.8 dB under unity at ff. The earlier 87 to 89 deg had been read just
+  below that shelf.
+- **Latch-up spacing in the interdigitated groups.** Six M2 and copy
+  devices between taps left n-diffusion more than 15 um from a p-tap
+  (LU.2). Fix: a tap at the centre of each A B C C B A group.
+- **Antenna ratios on the new enables.** The minimum gates on bias_en_q in
+  the bias block (ratios 1214 and 1204) and the Q inverter of the
+  transconductor (409) were reached only by long tracks. Fix: metal2
+  risers to the driving diffusion, a kit diode on bias_en_q in the bias
+  block, and the transconductor's bias_en_q column brought down beside the
+  gate.
+- **The core's power-down current was in its PMOS, not its NMOS.** Each
+  minimum-length pfet_01v8 held off with the supply across it leaked 90 to
+  100 nA per um at ff and 105 C: one in each of the six ladder gate
+  drivers and one or two in the reference buffer, 645 to 835 nA a core,
+  worst with ref high, a state the first figure never covered. Fix: those
+  PMOS are 0.35 um long, and the extracted core leaks 46 nA.
+- **Two reference buffer fingers broke metal3 spacing.** At L = 0.35 two
+  1.68 um fingers gave a 0.64 um pitch, under the 0.79 um that the gate
+  jump pads need, and 42 met3.2 errors. Fix: one 3.36 um finger.
+- **A first leakage fix hid the antenna fault.** L = 0.5 on every driver
+  device doubled the gate area on gain0, so with its diode removed the
+  ratio fell to about 285, under the 400 limit, and the planted
+  antenna_diode_missing copy was no longer caught. The final sizes keep
+  the ratio at 585 without the diode.
+- **Steps of 5 us misread the 120 deg segment.** On exact stand-ins the
+  dual bench read 0.29 % of amplitude and 0.37 deg of phase error at
+  120 deg with a 5 us step limit. Fix: steps of at most 1 us, which leave
+  0.04 % and 0.05 deg.
