@@ -82,3 +82,34 @@ The table gives the second run's figures.
 
 At ff, 105 C, 1.62 V the powerdown bench reads 0.446 uA, and the wakeup
 bench 16 us to ready with 2.50 mV of common-mode error.
+
+## 5 Dual-phase mode
+
+After the quadrature hardware was added (the Q copy pair and its five-unit
+boost compensation in the transconductor, the Q sink in the bias block, the
+second core and the core's longer PMOS drivers), the transconductor bench
+and the dual bench were run once more at the eight crossings with the
+three blocks extracted (`signoff sim scripts/crossings.toml BENCH --corner
+NAME`, run D, 2026-12-23). The startup, divider, loops, function,
+powerdown and wakeup benches were not run again at the crossings, so
+sections 3 and 4 hold figures of the single-channel design. Every row of
+both benches was met. The table gives the dual bench's figures and the
+transconductor bench's boost margin, which that bench takes with the Q pair
+on.
+
+| Corner | Q error, code 1 / 7 | Q leak | Channel match | Amplitude | Phase | I shift | Mode change | Boost |
+|---|---|---|---|---|---|---|---|---|
+| ss, 105 C, 1.62 V | -0.035 / -0.023 dB | 0.154 % | 0.0000 dB | 0.006 % | 0.096 deg | -0.00007 dB | 0.0002 mV | 93.8 deg |
+| ff, -40 C, 1.62 V | -0.014 / -0.006 dB | 0.125 % | 0.0002 dB | 0.047 % | 0.130 deg | 0.00035 dB | 0.0003 mV | 91.5 deg |
+| ff, 105 C, 1.62 V | -0.021 / -0.016 dB | 0.142 % | 0.0007 dB | 0.058 % | 0.140 deg | -0.00004 dB | 0.0010 mV | 92.5 deg |
+| tt, -40 C, 1.80 V | 0.011 / 0.016 dB | 0.118 % | 0.0002 dB | 0.063 % | 0.147 deg | -0.00001 dB | 0.0003 mV | 90.9 deg |
+| tt, 105 C, 1.80 V | 0.015 / 0.020 dB | 0.139 % | 0.0001 dB | 0.004 % | 0.083 deg | -0.00004 dB | 0.0003 mV | 92.4 deg |
+| ss, -40 C, 1.98 V | 0.020 / 0.022 dB | 0.112 % | 0.0002 dB | 0.023 % | 0.090 deg | -0.00029 dB | 0.0003 mV | 90.1 deg |
+| ss, -40 C, 1.62 V, res and cap low | -0.105 / -0.085 dB | 0.105 % | 0.0003 dB | 0.027 % | 0.076 deg | 0.00020 dB | 0.0004 mV | 88.0 deg |
+| ff, 105 C, 1.98 V, res and cap high | 0.013 / 0.015 dB | 0.162 % | 0.0005 dB | 0.046 % | 0.143 deg | -0.00025 dB | 0.0002 mV | 91.9 deg |
+
+The headroom rows of the transconductor bench gave the same figures as in
+section 4 to within 1 mV, the least being the cascode's 67.1 mV at ff,
+105 C, 1.98 V with the resistors high. The boost margin at ss, -40 C,
+1.62 V with the resistors low, 58.2 deg on this bench before, is now
+88.0 deg with the larger compensation.

@@ -110,7 +110,8 @@ The extractions hold no well junctions (section 9).
 | S | `signoff run` on each configuration in `signoff/` (the macro, the core, the transconductor and the bias block), as `make check` runs them, on the tree of the commit that last changed this datasheet |
 | R | `signoff sim signoff/crila.toml function --corner tt_27C_1v80 --at rs=...` at five values of Rs |
 | N | `signoff sim signoff/crila.toml noise` at each corner, before the bias block and the transconductor were drawn |
-| X | the crossing runs of doc/crossings.md (`signoff sim scripts/crossings.toml`), extracted |
+| X | the crossing runs of doc/crossings.md (`signoff sim scripts/crossings.toml`), extracted, before the quadrature hardware |
+| D | the transconductor and dual benches at the same crossings after it (doc/crossings.md, section 5), extracted |
 
 The plots are made by `scripts/plot_datasheet.py` from the run folders of
 runs S and R. The table below gives the specification's rows at the three
@@ -298,7 +299,9 @@ At the eight crossings of doc/crossings.md (run X, extracted, made before
 the quadrature hardware was added and not repeated since) the
 differential margin is 81.9 deg or more, the common-mode margin 67.2 deg or
 more and the boost margin 63.6 deg or more, each least at ss, -40 C,
-1.62 V with the resistors and capacitors low. At -40 C some operating
+1.62 V with the resistors and capacitors low. With the quadrature hardware
+the transconductor bench reads 88.0 deg of boost margin there, Q pair on
+(run D); the loops bench was not run again at the crossings. At -40 C some operating
 points need another solver setting, which the loops bench tries in turn,
 checking the pins and the output common mode in every ac analysis.
 
