@@ -296,13 +296,13 @@ extracted).
 ![Loop gains](loop_gains.png)
 
 At the eight crossings of doc/crossings.md (run X, extracted, made before
-the quadrature hardware was added and not repeated since) the
+the quadrature hardware was added) the
 differential margin is 81.9 deg or more, the common-mode margin 67.2 deg or
 more and the boost margin 63.6 deg or more, each least at ss, -40 C,
 1.62 V with the resistors and capacitors low. With the quadrature hardware
 the transconductor bench reads 88.0 deg of boost margin there, Q pair on
-(run D); the loops bench was not run again at the crossings. At -40 C some operating
-points need another solver setting, which the loops bench tries in turn,
+(run D); the loops bench was not run again at the crossings.
+At -40 C some operating points need another solver setting, which the loops bench tries in turn,
 checking the pins and the output common mode in every ac analysis.
 
 ## 8 Input noise
