@@ -14,8 +14,8 @@ set_clock_transition  0.15 [get_clocks clk]
 # pd is asynchronous to clk and meets the synchroniser and every clear pin.
 # It gets the same port budget as the outputs so its recovery and removal
 # arcs stay timed. dual and the gain bits are static levels, but they get the
-# same budget too, so the combinational gain-to-gainq paths and the paths
-# through the dual latch are timed rather than left unconstrained.
+# same budget too, so the combinational gain-to-gainq paths are timed rather
+# than left unconstrained.
 set io_ns [expr {$period_ns * 0.2}]
 set inputs  [get_ports {pd dual gain2 gain1 gain0}]
 set outputs [get_ports {bias_en cm_en ready bias_en_q cm_en_q gainq2 gainq1 gainq0}]

@@ -247,11 +247,13 @@ the Q TIA. ready keeps its timing in both modes.
 The clock may stop once ready is high, and every bench but the wake-up
 and start-up benches stops it two cycles later. In power-down the analog
 blocks draw 0.17 uA with dual low and 0.18 uA with dual high at ff, 105 C,
-1.98 V (run S, extracted, both cores present). The extracted core alone
-leaks 46 nA there, the transconductor 26 nA. A keeper of at most
-100 nA holds vcm_in near VDD/2, and a switch in each input half ties the pin
-to vcm_in, so the coupling capacitors stay charged and the next wake-up
-starts from VDD/2.
+1.98 V (run S, extracted, both cores present). Of this, the transconductor
+draws 26 nA (transconductor bench, run S). The extracted core alone leaks
+46 nA at code 7 with ref high or low, a figure from a deck outside the
+project that was run once while the core's drivers were resized. A keeper
+of at most 100 nA holds vcm_in near VDD/2, and a switch in each input half
+ties the pin to vcm_in, so the coupling capacitors stay charged and the
+next wake-up starts from VDD/2.
 
 The macro has no power-on reset. pd must be high while the supplies ramp,
 and after the supplies first come up pd must stay high for at least 2 s,

@@ -384,7 +384,8 @@ the drawn checks of `signoff run signoff/crila_core.toml`.
   100 nA per um at ff and 105 C: one in each of the six ladder gate
   drivers and one or two in the reference buffer, 645 to 835 nA a core,
   worst with ref high, a state the first figure never covered. Fix: those
-  PMOS are 0.35 um long, and the extracted core leaks 46 nA.
+  PMOS are 0.35 um long, and the extracted core leaks 46 nA (a deck
+  outside the project, run once at ff).
 - **Two reference buffer fingers broke metal3 spacing.** At L = 0.35 two
   1.68 um fingers gave a 0.64 um pitch, under the 0.79 um that the gate
   jump pads need, and 42 met3.2 errors. Fix: one 3.36 um finger.
