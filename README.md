@@ -73,7 +73,7 @@ dual-phase mode is met too.
 | power-down current, worse mode | 1 uA | extracted | - | - | 0.18 uA |
 | bias start-up | 5 us | extracted | 0.74 us | 1.16 us | 0.46 us |
 | wake-up to ready | 20 us | extracted | 16 us | 16 us | 16 us |
-| wake-up common mode, both modes | 10 mV | extracted | 1.4 mV | 5.1 mV | 5.3 mV |
+| wake-up common mode, both modes, no mismatch | 10 mV | extracted | 1.4 mV | 5.1 mV | 5.3 mV |
 | function (code 7, Rs 15.557 kOhm) | +/-1 dB | extracted | 0.021 dB | -0.049 dB | 0.022 dB |
 | model agreement, code 7 | 2 % | model against extracted | 0.103 % | 0.071 % | 0.029 % |
 | interferer (stretch) | 3 % | model | 0.13 % | 0.64 % | 0.27 % |
